@@ -1,0 +1,58 @@
+"""Noise bench: .noise of isrc0 from 1 Hz to 100 kHz, with and without the res_xhigh_po body noise.
+
+ngspice gives the res_xhigh_po body no noise, so the reported figure comes from a
+copy of the netlist in which a noise twin stands across every body. The figure
+of the plain netlist is printed beside it.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from mikab.deck import body, inline, run  # noqa: E402
+from mikab.netlist import add_body_noise, read_card  # noqa: E402
+
+SHEET = {"low": 1700.0, "high": 2300.0}
+OUTPUTS = ("src0", "src1", "snk0", "snk1")
+
+
+def total(stdout):
+    found = re.findall(r"^onoise_total\s*=\s*(\S+)", stdout, re.MULTILINE)
+    if len(found) != 1:
+        raise SystemExit("no onoise_total printed")
+    return float(found[0])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells_file = Path(os.environ["SIGNOFF_NETLIST"])
+    cells = inline(cells_file.read_text(), cells_file.parent)
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    sheet = SHEET.get(os.environ.get("SIGNOFF_RES", ""), 2000.0)
+    bench = body(ROOT / "benches" / "noise.sp", ROOT)
+
+    plain = run("\n".join(["Mikab noise, plain", header, cells, bench, ".end"]), folder / "plain", "noise")
+    everything, count = add_body_noise(cells + "\n" + bench, temp, sheet, read_card(os.environ["PDK_ROOT"]))
+    added = run("\n".join(["Mikab noise, body noise added", header, everything, ".end"]), folder / "bodies", "noise")
+
+    values = {}
+    for line in added.splitlines():
+        parts = line.replace("=", " ").split()
+        if len(parts) == 2 and parts[0] in OUTPUTS:
+            values[parts[0]] = float(parts[1])
+    if sorted(values) != sorted(OUTPUTS) or not all(5e-6 < v < 20e-6 for v in values.values()):
+        raise SystemExit(f"operating point is not the on state: {values}")
+
+    print(f"* {count} res_xhigh_po bodies given their thermal noise by twins")
+    print(f"in_rms_na_plain = {total(plain) * 1e9:.4f}")
+    print(f"in_rms_na = {total(added) * 1e9:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

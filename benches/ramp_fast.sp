@@ -1,0 +1,26 @@
+Mikab start-up on 1 us supply ramps, en tied high
+.include cells/mikab_bgr.spice
+.include cells/mikab_bias.spice
+.include benches/fixture.spice
+
+* three ramps in 1 us, after 0, 5 and 50 us at 0 V
+Vsupply supply 0 pwl(0 0 1u 0 2u {vdd} 21u {vdd} 22u 0 27u 0 28u {vdd} 48u {vdd} 49u 0 99u 0 100u {vdd} 120u {vdd})
+Rsupply supply vdda 1
+
+Renable vdda en 1k
+
+.save v(en) v(vdda) i(vsupply) i(vsense0) i(vsense1) i(vsense2) i(vsense3)
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 5n 120u 0 20n
+let en = v(en)
+let vdda = v(vdda)
+let src0 = i(vsense0)
+let src1 = i(vsense1)
+let snk0 = -i(vsense2)
+let snk1 = -i(vsense3)
+wrdata ramp_fast.dat en vdda src0 src1 snk0 snk1
+.endc
+.end

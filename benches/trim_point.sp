@@ -1,0 +1,23 @@
+Mikab trim point: outputs settled 25 us after en rises, at one code, supply and temperature
+.include cells/mikab_bgr.spice
+.include cells/mikab_bias.spice
+.include benches/fixture.spice
+
+Vsupply supply 0 pwl(0 0 1u {vdd})
+Rsupply supply vdda 1
+Venable enable 0 pwl(0 0 2u 0 2.01u {vdd})
+Renable enable en 1k
+
+.save v(en) v(vdda) i(vsense0) i(vsense1) i(vsense2) i(vsense3)
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 10n 27u 0 50n
+let src0 = i(vsense0)
+let src1 = i(vsense1)
+let snk0 = -i(vsense2)
+let snk1 = -i(vsense3)
+wrdata point.dat src0 src1 snk0 snk1
+.endc
+.end

@@ -1,0 +1,13 @@
+* Mikab bias and reference, top level
+.subckt mikab_bias vdda vssa en trim4 trim3 trim2 trim1 trim0 isrc0 isrc1 isnk0 isnk1
+
+* reference: start-up, core, OTA1
+xbgr vdda vssa en enb vbg nbias vpg vng mikab_bgr
+
+* voltage-to-current converter
+xvi vdda vssa en enb trim4 trim3 trim2 trim1 trim0 vbg nbias vpg vpc mikab_vi
+
+* output mirrors
+xmirror vdda vssa en enb nbias vpg vng vpc vnc isrc0 isrc1 isnk0 isnk1 mikab_mirror
+
+.ends mikab_bias

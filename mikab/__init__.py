@@ -1,0 +1,1 @@
+"""Mikab bias and reference: netlist steps and waveform measurements used by the benches."""

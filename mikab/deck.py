@@ -1,0 +1,77 @@
+"""Decks assembled by the command benches from the sign-off header, the cell netlist and a bench body."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
+
+
+def inline(text, base):
+    """Text with every .include line replaced by the file's own text, recursively."""
+    out = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            path = Path(match.group(1))
+            if not path.is_absolute():
+                path = Path(base) / path
+            out.append(inline(path.read_text(), path.parent))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def set_conditions(header, temp=None, vdd=None):
+    """Header with its .temp and vdd replaced; both must be there to be replaced."""
+    lines = header.splitlines()
+    for key, value, pattern in (("temp", temp, r"^\.temp\s"), ("vdd", vdd, r"^\.param\s+vdd\s*=")):
+        if value is None:
+            continue
+        hits = [i for i, line in enumerate(lines) if re.match(pattern, line, re.IGNORECASE)]
+        if len(hits) != 1:
+            raise ValueError(f"header has {len(hits)} {key} lines")
+        lines[hits[0]] = f".temp {value:g}" if key == "temp" else f".param vdd={value:g}"
+    return "\n".join(lines)
+
+
+def body(path, root, params=None):
+    """A bench deck without its title, .end and kit lines, includes made absolute, params replaced.
+
+    params maps a `.param NAME=...` line's name to its new value; each must be found.
+    """
+    lines = Path(path).read_text().splitlines()[1:]
+    out = []
+    found = set()
+    for line in lines:
+        if line.strip().lower() == ".end":
+            continue
+        match = INCLUDE.match(line)
+        if match and not Path(match.group(1)).is_absolute():
+            line = f".include {Path(root) / match.group(1)}"
+        out.append(line)
+    text = inline("\n".join(out), root)
+    for name, value in (params or {}).items():
+        pattern = re.compile(rf"^(\.param\s+.*\b{name}\s*=\s*)([^\s]+)", re.IGNORECASE | re.MULTILINE)
+        text, count = pattern.subn(lambda m: f"{m.group(1)}{value:g}", text)
+        if count != 1:
+            raise ValueError(f"{path}: {count} definitions of parameter {name}")
+        found.add(name)
+    return text
+
+
+def run(deck, folder, name, timeout=1800):
+    """Write and run one ngspice deck in its own folder; fail on any ngspice error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(
+        ["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout,
+        env={**os.environ, "OMP_NUM_THREADS": "1"},
+    )
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    errors = [l for l in (result.stdout + result.stderr).splitlines() if re.search(r"\berror\b", l, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise RuntimeError(f"ngspice failed on {folder / name}.sp: {errors[:3] or result.returncode}")
+    return result.stdout

@@ -1,0 +1,174 @@
+"""Netlist copies for simulation: res_xhigh_po temperature coefficient and loop breaks."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+XHIGH_BASE = "sky130_fd_pr__res_xhigh_po"
+MODEL_FILE = "libs.tech/combined/continuous/models_resistors.spice"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+@dataclass(frozen=True)
+class BodyCard:
+    """Body temperature coefficients of res_xhigh_po as the kit's card gives them."""
+
+    tc1: str
+    tc2: str
+    tnom: float
+    length_offset: float
+
+
+def read_card(pdk_root):
+    """Read tc1, tc2, tnom and the length offset of the body from the kit's resistor card."""
+    path = Path(pdk_root) / "sky130A" / MODEL_FILE
+    text = path.read_text()
+    start = text.find(f".subckt  {XHIGH_BASE} ")
+    if start < 0:
+        start = text.find(f".subckt {XHIGH_BASE} ")
+    if start < 0:
+        raise ValueError(f"{path}: no {XHIGH_BASE} subcircuit")
+    end = text.find(f".ends {XHIGH_BASE}", start)
+    body = text[start:end]
+    offset = re.search(r"leff\s*=\s*\{\s*l\s*-\s*(" + NUMBER + r")\s*\}", body)
+    card = re.search(
+        r"\.model\s+resbody\s+r\s+tc1\s*=\s*\{([^}]*)\}\s+tc2\s*=\s*(" + NUMBER + r")\s+tnom\s*=\s*(" + NUMBER + ")",
+        body,
+    )
+    if not offset or not card:
+        raise ValueError(f"{path}: body card of {XHIGH_BASE} not understood")
+    return BodyCard(
+        tc1=card.group(1).strip(),
+        tc2=card.group(2),
+        tnom=float(card.group(3)),
+        length_offset=float(offset.group(1)),
+    )
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    return lines
+
+
+def _restored_length(drawn, temp, card):
+    offset = f"{card.length_offset:g}"
+    dt = f"({temp:g}-{card.tnom:g})"
+    factor = f"(1+({card.tc1})*{dt}+({card.tc2})*{dt}**2)"
+    return f"l={{{offset}+(({drawn})-{offset})*{factor}}}"
+
+
+def _drawn_length(value, card):
+    """The drawn length, a number or a parameter expression, of a plain or already restored l= value."""
+    offset = f"{card.length_offset:g}"
+    prefix = "{" + offset + "+(("
+    marker = ")-" + offset + ")*(1+"
+    if re.fullmatch(NUMBER, value):
+        return value
+    if value.startswith(prefix) and marker in value:
+        return value[len(prefix):value.index(marker)]
+    if value.startswith("{") and value.endswith("}") and "{" not in value[1:-1] and value[1:-1].strip():
+        return value[1:-1]
+    raise ValueError(f"res_xhigh_po length not understood: l={value}")
+
+
+def restore_tc(text, temp, card):
+    """Copy of a netlist whose res_xhigh_po bodies carry the card's coefficient at temp.
+
+    ngspice drops tc1 and tc2 of the body because its value is an expression, so
+    each body length is scaled by the coefficient instead. The sheet resistance
+    stays the kit's own parameter, so the corner's value is used.
+    """
+    out = []
+    count = 0
+    for line in _logical_lines(text):
+        tokens = line.split()
+        if tokens and tokens[0][0] in "xX" and any(t.lower().startswith(XHIGH_BASE) for t in tokens[1:]):
+            model_at = next(i for i, t in enumerate(tokens) if t.lower().startswith(XHIGH_BASE))
+            if tokens[model_at].lower() == XHIGH_BASE:
+                raise ValueError(f"generic {XHIGH_BASE} not supported, use a sized one: {line}")
+            found = False
+            for index in range(model_at + 1, len(tokens)):
+                key, _, value = tokens[index].partition("=")
+                if key.lower() == "l":
+                    tokens[index] = _restored_length(_drawn_length(value, card), temp, card)
+                    found = True
+            if not found:
+                raise ValueError(f"res_xhigh_po with no l=: {line}")
+            count += 1
+            line = " ".join(tokens)
+        out.append(line)
+    return "\n".join(out) + "\n", count
+
+
+def break_loop(text, subckt, instance, net, new_net):
+    """Copy of a netlist with one pin of one instance moved from net to new_net.
+
+    The caller adds its injection source between new_net and net. Exactly one pin
+    of the instance inside the named subcircuit must sit on net.
+    """
+    out = []
+    inside = False
+    done = False
+    for line in _logical_lines(text):
+        tokens = line.split()
+        head = tokens[0].lower() if tokens else ""
+        if head == ".subckt" and len(tokens) > 1 and tokens[1].lower() == subckt.lower():
+            inside = True
+        elif head == ".ends":
+            inside = False
+        elif inside and head == instance.lower():
+            pins = [i for i, t in enumerate(tokens[1:], 1) if "=" not in t][:-1]
+            hits = [i for i in pins if tokens[i] == net]
+            if len(hits) != 1:
+                raise ValueError(f"{instance} in {subckt}: {len(hits)} pins on {net}")
+            tokens[hits[0]] = new_net
+            line = " ".join(tokens)
+            done = True
+        out.append(line)
+    if not done:
+        raise ValueError(f"no instance {instance} in subcircuit {subckt}")
+    return "\n".join(out) + "\n"
+
+
+BOLTZMANN_ZERO = 273.15
+WIDTHS = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
+
+
+def body_resistance(length, width, sheet, card):
+    """Nominal body resistance of a res_xhigh_po strip as the kit's card computes it, as an expression."""
+    weff = width - 0.056 - 0.0672 * max(0.69 - width, 0)
+    return f"{sheet:g}*(({length})-{card.length_offset:g})/{weff:.6g}"
+
+
+def add_body_noise(text, temp, sheet, card, scale=1e4):
+    """Copy of a netlist with a noise twin across every res_xhigh_po body.
+
+    ngspice gives the body no noise. The twin is `scale` times the body's
+    resistance at `scale` times the absolute temperature, so it adds the body's
+    thermal noise current while loading it by only 1/scale.
+    """
+    out = []
+    count = 0
+    for line in _logical_lines(text):
+        out.append(line)
+        tokens = line.split()
+        if not tokens or tokens[0][0] not in "xX":
+            continue
+        models = [t for t in tokens[1:] if t.lower().startswith(XHIGH_BASE + "_")]
+        if not models:
+            continue
+        width = WIDTHS.get(models[0].lower().rsplit("_", 1)[-1])
+        lengths = [t.split("=", 1)[1] for t in tokens if t.lower().startswith("l=")]
+        if width is None or len(lengths) != 1:
+            raise ValueError(f"res_xhigh_po size not understood: {line}")
+        value = body_resistance(_drawn_length(lengths[0], card), width, sheet, card)
+        hot = (scale - 1) * (temp + BOLTZMANN_ZERO)
+        out.append(f"rnoise_{tokens[0]} {tokens[1]} {tokens[2]} {{{scale:g}*{value}}} dtemp={hot:.6g}")
+        count += 1
+    return "\n".join(out) + "\n", count

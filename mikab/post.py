@@ -1,0 +1,188 @@
+"""Figures of the transient benches, computed from the waveforms a deck writes.
+
+Run after each deck as `python3 -m mikab.post BENCH`; it reads BENCH.dat from
+$SIGNOFF_DIR and prints `name = value` lines.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from mikab.waveform import judge_start, read_wrdata, settle_time, window_mean
+
+OUTPUTS = ("src0", "src1", "snk0", "snk1")
+TARGET = 10e-6
+FAIL_LOW = 7e-6
+FAIL_HIGH = 13e-6
+BAND = 0.01
+DEADLINE = 5e-6
+JUDGED = 10e-6
+EDGE_SLACK = 0.05e-6
+
+
+def up_intervals(t, enable, supply, vdd):
+    """Intervals in which en is above vdd/2 and the supply within 1% of vdd."""
+    up = (enable > vdd / 2) & (supply > 0.99 * vdd)
+    intervals = []
+    start = None
+    for i in range(len(t)):
+        if up[i] and start is None:
+            start = t[i] if i == 0 else _edge(t, i, enable, supply, vdd)
+        elif not up[i] and start is not None:
+            intervals.append((start, _edge(t, i, enable, supply, vdd)))
+            start = None
+    if start is not None:
+        intervals.append((start, t[-1]))
+    return intervals
+
+
+def _edge(t, i, enable, supply, vdd):
+    # interpolate whichever condition changed between samples i-1 and i
+    best = t[i]
+    for signal, level in ((enable, vdd / 2), (supply, 0.99 * vdd)):
+        a, b = signal[i - 1] - level, signal[i] - level
+        if (a > 0) != (b > 0) and a != b:
+            best = min(best, t[i - 1] + (t[i] - t[i - 1]) * a / (a - b))
+    return best
+
+
+def currents(data):
+    missing = [name for name in OUTPUTS if name not in data]
+    if missing:
+        raise ValueError(f"waveform lacks {', '.join(missing)}")
+    return {name: data[name] for name in OUTPUTS}
+
+
+def judge_starts(data, vdd):
+    """Judged starts: every up interval at least 10 us long, judged on its last 0.5 us."""
+    t = data["time"]
+    intervals = up_intervals(t, data["en"], data["vdda"], vdd)
+    judged = [(on, off) for on, off in intervals if off - on >= JUDGED - EDGE_SLACK]
+    if not judged:
+        raise ValueError("no start stays up for 10 us")
+    results = []
+    for on, off in judged:
+        ok, settled, time = judge_start(t, currents(data), on, off, FAIL_LOW, FAIL_HIGH, BAND, DEADLINE)
+        results.append((on, ok, settled, time))
+    return results, len(intervals) - len(judged)
+
+
+def starts_figures(data, vdd):
+    results, interrupted = judge_starts(data, vdd)
+    lines = [f"starts = {len(results)}", f"interruptions = {interrupted}"]
+    for number, (on, ok, settled, time) in enumerate(results, 1):
+        shown = "inf" if math.isinf(time) else f"{time * 1e6:.3f}"
+        lines.append(
+            f"* start {number} at {on * 1e6:.2f} us: {'ok' if ok else 'FAILED'}, settles in {shown} us, "
+            + ", ".join(f"{name} {value * 1e6:.4f} uA" for name, value in settled.items())
+        )
+        for name, value in settled.items():
+            lines.append(f"start{number}_{name}_ua = {value * 1e6:.5f}")
+    lines.append(f"failures = {sum(not ok for _, ok, _, _ in results)}")
+    return lines
+
+
+def wake_figures(data, vdd):
+    """Wake-up from the single judged start that follows the long off time."""
+    t = data["time"]
+    intervals = up_intervals(t, data["en"], data["vdda"], vdd)
+    if len(intervals) != 1:
+        raise ValueError(f"expected one enable pulse, found {len(intervals)}")
+    on, off = intervals[0]
+    if off - on < JUDGED:
+        raise ValueError("enable pulse shorter than 10 us")
+    settled = {name: window_mean(t, current, off - 1e-6, off) for name, current in currents(data).items()}
+    times = {name: settle_time(t, currents(data)[name], on, off, settled[name], BAND) for name in OUTPUTS}
+
+    lines = []
+    for name in OUTPUTS:
+        lines.append(f"i_{name}_ua = {settled[name] * 1e6:.5f}")
+    deviation = max(abs(value - TARGET) / TARGET for value in settled.values())
+    lines.append(f"i_dev_pct = {deviation * 100:.4f}")
+
+    worst = max(times.values())
+    for name in OUTPUTS:
+        shown = "never" if math.isinf(times[name]) else f"{times[name] * 1e6:.4f} us"
+        lines.append(f"* {name} within 1% after {shown}")
+    if math.isinf(worst):
+        lines.append("* no wake-up time: an output is still outside 1% at the end of the record")
+    else:
+        lines.append(f"t_wake_us = {worst * 1e6:.4f}")
+
+    supply = data["isupply"]
+    on_current = window_mean(t, supply, off - 1e-6, off) - settled["src0"] - settled["src1"]
+    lines.append(f"idd_ua = {on_current * 1e6:.4f}")
+    off_current = window_mean(t, supply, on - 5e-6, on - 0.5e-6)
+    lines.append(f"ioff_na = {off_current * 1e9:.4f}")
+    return lines
+
+
+def plateaus(t, setpoints, minimum):
+    """(start, stop) of every stretch at least `minimum` long over which all setpoints are constant."""
+    change = np.zeros(len(t), dtype=bool)
+    for values in setpoints:
+        change[1:] |= np.abs(np.diff(values)) > 1e-9
+    edges = [0] + list(np.nonzero(change)[0]) + [len(t) - 1]
+    found = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        start, stop = t[a], t[b - 1] if b - 1 > a else t[b]
+        if stop - start >= minimum:
+            found.append((start, stop))
+    return found
+
+
+def compliance_figures(data, vdd):
+    """Worst relative change of any output over the supply and output-voltage steps."""
+    t = data["time"]
+    steps = plateaus(t, [data["vset"], data["oset"]], 5e-6)
+    if len(steps) < 4:
+        raise ValueError(f"only {len(steps)} steps found")
+    rows = []
+    for start, stop in steps:
+        supply = window_mean(t, data["vset"], stop - 1e-6, stop)
+        level = window_mean(t, data["oset"], stop - 1e-6, stop)
+        values = {name: window_mean(t, current, stop - 1e-6, stop) for name, current in currents(data).items()}
+        rows.append((supply, level, values))
+    supply, level, base = rows[0]
+    if abs(supply - vdd) > 1e-3 or abs(level - vdd / 2) > 1e-3:
+        raise ValueError("the first step is not at the corner supply with outputs at mid-rail")
+    lines = []
+    worst = 0.0
+    for supply, level, values in rows:
+        change = {name: abs(values[name] - base[name]) / abs(base[name]) for name in OUTPUTS}
+        worst = max(worst, *change.values())
+        lines.append(
+            f"* vdda {supply:.3f} V, outputs {level:.3f} V: "
+            + ", ".join(f"{name} {values[name] * 1e6:.4f} uA" for name in OUTPUTS)
+        )
+    lines.append(f"dev_pct = {worst * 100:.4f}")
+    return lines
+
+
+FIGURES = {
+    "wake": wake_figures,
+    "ramp_fast": starts_figures,
+    "ramp_slow": starts_figures,
+    "toggle": starts_figures,
+    "compliance": compliance_figures,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in FIGURES:
+        sys.exit(f"usage: python3 -m mikab.post {{{','.join(FIGURES)}}}")
+    bench = argv[0]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    data = read_wrdata(folder / f"{bench}.dat")
+    for line in FIGURES[bench](data, vdd):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

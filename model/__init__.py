@@ -1,0 +1,1 @@
+"""Mikab error model and trim procedure."""

@@ -1,0 +1,50 @@
+"""Trim procedure at 27 C and 1.8 V: successive approximation, one bit a run.
+
+A higher code gives more current. After the five bit decisions the code and the
+next one up are compared, and the one nearer the target is kept, so the residual
+is at most half a step.
+"""
+
+import math
+
+BITS = 5
+TOP = (1 << BITS) - 1
+
+
+def search(measure, target):
+    """Trim code nearest the target, and the (code, current) of every run made.
+
+    measure(code) returns the current at that code; it must be a finite positive number.
+    """
+    runs = []
+
+    def run(code):
+        current = measure(code)
+        if not isinstance(current, (int, float)) or not math.isfinite(current) or current <= 0:
+            raise ValueError(f"code {code}: measured current {current!r} is not a positive number")
+        runs.append((code, current))
+        return current
+
+    code = 0
+    below = None
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        current = run(trial)
+        if current <= target:
+            code = trial
+            below = current
+
+    if below is None:
+        below = run(code)
+    if code < TOP:
+        above = run(code + 1)
+        if abs(above - target) < abs(below - target):
+            code += 1
+    return code, runs
+
+
+def range_margin(low, high, target):
+    """How far the currents at codes 0 and 31 reach beyond the target, in percent (smaller side)."""
+    if not 0 < low < high:
+        raise ValueError(f"trim range {low!r} to {high!r} is not increasing")
+    return min(100 * (target - low) / target, 100 * (high - target) / target)
