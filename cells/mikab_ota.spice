@@ -1,0 +1,64 @@
+* Mikab two-stage Miller OTA, used as OTA1 (core loop) and OTA2 (converter loop)
+* Defaults are OTA1's. OTA2 is placed with i2=6 rdeg_l=200 cc_w=26 cc_l=26 rz_l=8.
+.subckt mikab_ota vdda vssa en enb inp inn out nbias i2=3 rdeg_l=10 cc_w=18 cc_l=18 rz_l=10
+
+* split tail, 1 uA a side
+* Each side is a 3x3 array of the W=2 L=3 unit: the W/L of one unit at nine times the area.
+* Degeneration turns tail mismatch into input offset, so the extra area is worth it.
+xt1a s1 nbias t1a vssa sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1b t1a nbias t1b vssa sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1c t1b nbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1d s1 nbias t1d vssa sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1e t1d nbias t1e vssa sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1f t1e nbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1g s1 nbias t1g vssa sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1h t1g nbias t1h vssa sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1i t1h nbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2a s2 nbias t2a vssa sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2b t2a nbias t2b vssa sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2c t2b nbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2d s2 nbias t2d vssa sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2e t2d nbias t2e vssa sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2f t2e nbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2g s2 nbias t2g vssa sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2h t2g nbias t2h vssa sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2i t2h nbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair
+* lvt and weak inversion, so the tail keeps its headroom at 0.7 V in
+xin1 x inp s1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin2 d1 inn s2 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* source degeneration
+* The resistor joins the two tails and carries no bias current, so it costs no headroom.
+* gm1 tends to 2/R, which lets OTA2 run a small Miller capacitor against its loop factor of 10.
+xdeg s1 s2 vssa sky130_fd_pr__res_xhigh_po_0p35 l={rdeg_l}
+
+* mirror load
+* Long devices keep the current mismatch low and sit x about 0.9 V below vdda,
+* near the output's own level, so the Miller capacitor needs little charge at turn-on.
+xld1 d1 d1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xldx x d1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* second stage
+* driver at 0.75 um a uA, which puts x within about 50 mV of d1
+xdrv out x vdda vdda sky130_fd_pr__pfet_01v8_lvt w={0.75*i2} l=2 ad={0.22*i2} as={0.22*i2} pd={1.5*i2+0.58} ps={1.5*i2+0.58}
+* sink at the nbias density of 2 um a uA
+xsink out nbias vssa vssa sky130_fd_pr__nfet_01v8 w={2*i2} l=3 ad={0.58*i2} as={0.58*i2} pd={4*i2+0.58} ps={4*i2+0.58}
+
+* Miller compensation
+* The output plate goes through a switch that opens while en is low, because the start-up holds
+* out at vdda then. The open plate is kept no lower than about one lvt threshold under vdda, near
+* the charge the capacitor has when on, so a restart needs little slewing. Just after a supply
+* ramp the plate sits near vdda instead, and the first start slews about 0.3 V more.
+xrz x z vssa sky130_fd_pr__res_xhigh_po_0p35 l={rz_l}
+xcc z m sky130_fd_pr__cap_mim_m3_1 w={cc_w} l={cc_l}
+xsw m en out vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre vdda enb m vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* off-state clamp
+* x goes to vdda while en is low, so the driver is off whatever the output does.
+* This and the two devices above are small switches, at L=0.5 to keep their leakage low.
+xclx x en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends mikab_ota
