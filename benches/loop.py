@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from mikab.deck import body, inline, run  # noqa: E402
+from mikab.deck import body, inline, nodesets, run, split_control  # noqa: E402
 from mikab.netlist import break_loop  # noqa: E402
 from mikab.waveform import loop_gain, phase_margin, read_wrdata  # noqa: E402
 
@@ -31,8 +31,10 @@ def main(argv):
 
     bench = body(ROOT / deck_path, ROOT)
     everything = break_loop(cells + "\n" + bench, subckt, instance, net, f"{net}_loop")
-    deck = "\n".join([f"Mikab loop gain at {net}", header, everything, ".end"])
-    stdout = run(deck, folder, "loop")
+    circuit, control = split_control(everything)
+    circuit = "\n".join([f"Mikab loop gain at {net}", header, circuit])
+    seeds = nodesets(circuit, folder / "settle")
+    stdout = run("\n".join([circuit, *seeds, control, ".end"]), folder, "loop")
 
     # operating point: the start-up must have let go and the outputs must be on
     values = {}

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from mikab.deck import body, inline, run  # noqa: E402
+from mikab.deck import body, inline, nodesets, run, split_control  # noqa: E402
 from mikab.netlist import add_body_noise, read_card  # noqa: E402
 
 SHEET = {"low": 1700.0, "high": 2300.0}
@@ -36,9 +36,12 @@ def main():
     sheet = SHEET.get(os.environ.get("SIGNOFF_RES", ""), 2000.0)
     bench = body(ROOT / "benches" / "noise.sp", ROOT)
 
-    plain = run("\n".join(["Mikab noise, plain", header, cells, bench, ".end"]), folder / "plain", "noise")
-    everything, count = add_body_noise(cells + "\n" + bench, temp, sheet, read_card(os.environ["PDK_ROOT"]))
-    added = run("\n".join(["Mikab noise, body noise added", header, everything, ".end"]), folder / "bodies", "noise")
+    circuit, control = split_control(cells + "\n" + bench)
+    circuit = "\n".join(["Mikab noise", header, circuit])
+    seeds = nodesets(circuit, folder / "settle")
+    plain = run("\n".join([circuit, *seeds, control, ".end"]), folder / "plain", "noise")
+    noisy, count = add_body_noise(circuit, temp, sheet, read_card(os.environ["PDK_ROOT"]))
+    added = run("\n".join([noisy, *seeds, control, ".end"]), folder / "bodies", "noise")
 
     values = {}
     for line in added.splitlines():

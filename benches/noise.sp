@@ -3,7 +3,7 @@ Mikab output current noise of isrc0, 1 Hz to 100 kHz
 .include cells/mikab_bias.spice
 .include benches/fixture.spice
 
-Vsupply supply 0 {vdd}
+Vsupply supply 0 dc {vdd} pwl(0 0 1u {vdd})
 Rsupply supply vdda 1
 Renable vdda en 1k
 

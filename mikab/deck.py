@@ -75,3 +75,42 @@ def run(deck, folder, name, timeout=1800):
     if result.returncode != 0 or errors:
         raise RuntimeError(f"ngspice failed on {folder / name}.sp: {errors[:3] or result.returncode}")
     return result.stdout
+
+
+# nets whose settled transient values seed the operating point of an AC or noise run
+SETTLE_NETS = (
+    "xdut.xbgr.pg", "xdut.vbg", "xdut.xbgr.tb", "xdut.nbias", "xdut.enb",
+    "xdut.vpg", "xdut.vng", "xdut.vpc", "xdut.vnc", "xdut.xvi.vr",
+)
+SETTLE_TIME = 40e-6
+
+
+def split_control(text):
+    """(circuit, control) of a deck body; the control section runs from .control to .endc."""
+    start = text.lower().find(".control")
+    end = text.lower().find(".endc")
+    if start < 0 or end < start:
+        raise ValueError("deck has no .control section")
+    return text[:start], text[start:end + len(".endc")]
+
+
+def nodesets(circuit, folder, nets=SETTLE_NETS, settle=SETTLE_TIME):
+    """`.nodeset` lines from a transient that brings the circuit up from a supply ramp.
+
+    ngspice's operating point of this circuit can land on a false solution (the
+    res_xhigh_po model allows hundreds of volts), so AC and noise runs start from
+    the state that a transient reaches instead. The circuit's supply must be a
+    source with a DC value and a ramp from 0 V at t = 0.
+    """
+    control = [".control", "set num_threads=1", f"tran 20n {settle:g} 0 50n"]
+    for index, net in enumerate(nets):
+        control.append(f"meas tran settled{index} find v({net}) at={settle * 0.99:g}")
+    control.append(".endc")
+    stdout = run("\n".join([circuit, *control, ".end"]), folder, "settle")
+    lines = []
+    for index, net in enumerate(nets):
+        found = re.findall(rf"^settled{index}\s*=\s*(\S+)", stdout, re.MULTILINE)
+        if len(found) != 1:
+            raise RuntimeError(f"settling run gave no value for {net}")
+        lines.append(f".nodeset v({net})={float(found[0]):.6g}")
+    return lines

@@ -172,3 +172,18 @@ def add_body_noise(text, temp, sheet, card, scale=1e4):
         out.append(f"rnoise_{tokens[0]} {tokens[1]} {tokens[2]} {{{scale:g}*{value}}} dtemp={hot:.6g}")
         count += 1
     return "\n".join(out) + "\n", count
+
+
+def instance_line(text, subckt, instance):
+    """Tokens of one instance line inside one subcircuit."""
+    inside = False
+    for line in _logical_lines(text):
+        tokens = line.split()
+        head = tokens[0].lower() if tokens else ""
+        if head == ".subckt" and len(tokens) > 1 and tokens[1].lower() == subckt.lower():
+            inside = True
+        elif head == ".ends":
+            inside = False
+        elif inside and head == instance.lower():
+            return tokens
+    raise ValueError(f"no instance {instance} in subcircuit {subckt}")

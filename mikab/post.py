@@ -21,6 +21,9 @@ BAND = 0.01
 DEADLINE = 5e-6
 JUDGED = 10e-6
 EDGE_SLACK = 0.05e-6
+# the outputs may start to fall as soon as en crosses the inverter's threshold,
+# so each judged window ends this long before en falls through vdd/2
+GUARD = 0.1e-6
 
 
 def up_intervals(t, enable, supply, vdd):
@@ -65,7 +68,8 @@ def judge_starts(data, vdd):
         raise ValueError("no start stays up for 10 us")
     results = []
     for on, off in judged:
-        ok, settled, time = judge_start(t, currents(data), on, off, FAIL_LOW, FAIL_HIGH, BAND, DEADLINE)
+        stop = min(off, t[-1]) if off >= t[-1] else off - GUARD
+        ok, settled, time = judge_start(t, currents(data), on, stop, FAIL_LOW, FAIL_HIGH, BAND, DEADLINE)
         results.append((on, ok, settled, time))
     return results, len(intervals) - len(judged)
 
@@ -94,6 +98,8 @@ def wake_figures(data, vdd):
     on, off = intervals[0]
     if off - on < JUDGED:
         raise ValueError("enable pulse shorter than 10 us")
+    if off < t[-1]:
+        off -= GUARD
     settled = {name: window_mean(t, current, off - 1e-6, off) for name, current in currents(data).items()}
     times = {name: settle_time(t, currents(data)[name], on, off, settled[name], BAND) for name in OUTPUTS}
 

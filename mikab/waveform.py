@@ -128,3 +128,52 @@ def loop_gain(va, vb, ia, injected=1.0):
     vb = np.asarray(vb, dtype=complex)
     ia = np.asarray(ia, dtype=complex)
     return middlebrook(-va / vb, -ia / (ia + injected))
+
+
+def common_mode_edges(levels, gains, holding, operating, drop_db=3.0):
+    """Lower and upper input levels at which the OTA stops working, walking out from `operating`.
+
+    gains is a list of gain curves in dB over levels (for example at 10 Hz and at
+    100 kHz); an edge is the first level at which any curve has fallen drop_db below
+    its value at the operating level, or at which the OTA no longer holds its output
+    (holding false). Levels must rise; the operating level must lie inside them.
+    """
+    levels = np.asarray(levels, dtype=float)
+    holding = np.asarray(holding, dtype=bool)
+    curves = [np.asarray(g, dtype=float) for g in gains]
+    if len(levels) < 3 or np.any(np.diff(levels) <= 0):
+        raise ValueError("input levels must rise")
+    if not levels[0] < operating < levels[-1]:
+        raise ValueError(f"operating level {operating:g} V lies outside the sweep")
+    references = [float(np.interp(operating, levels, curve)) for curve in curves]
+    start = int(np.searchsorted(levels, operating))
+    if not (holding[start - 1] and holding[start]):
+        raise ValueError(f"the OTA does not hold its output at its operating level {operating:g} V")
+
+    def failing(i):
+        return (not holding[i]) or any(curve[i] < ref - drop_db for curve, ref in zip(curves, references))
+
+    def edge(indices):
+        previous = None
+        for i in indices:
+            if failing(i):
+                if previous is None:
+                    return levels[i]
+                if not holding[i]:
+                    return levels[previous]
+                # interpolate where the worst curve crosses its limit between previous and i
+                shares = []
+                for curve, ref in zip(curves, references):
+                    a, b = curve[previous] - (ref - drop_db), curve[i] - (ref - drop_db)
+                    if b < 0 <= a:
+                        shares.append(a / (a - b))
+                share = min(shares) if shares else 1.0
+                return levels[previous] + share * (levels[i] - levels[previous])
+            previous = i
+        return None
+
+    low = edge(range(start - 1, -1, -1))
+    high = edge(range(start, len(levels)))
+    if low is None or high is None:
+        raise ValueError("the sweep does not reach an edge on both sides")
+    return float(low), float(high)

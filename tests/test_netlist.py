@@ -126,3 +126,11 @@ def test_body_noise_needs_size():
     from mikab.netlist import add_body_noise
     with pytest.raises(ValueError):
         add_body_noise("xr1 a b c sky130_fd_pr__res_xhigh_po_9p99 l=2\n", 27, 2000, CARD)
+
+
+def test_instance_line():
+    from mikab.netlist import instance_line
+    text = ".subckt top a b\nxota a b out\n+ n mikab_ota cc_w=5\n.ends top\n.subckt other a\nxota a mikab_ota\n.ends\n"
+    assert instance_line(text, "top", "xota")[-2:] == ["mikab_ota", "cc_w=5"]
+    with pytest.raises(ValueError):
+        instance_line(text, "top", "xnone")

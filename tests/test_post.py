@@ -76,7 +76,7 @@ def test_wake_known_exponential():
     assert float(figures["t_wake_us"]) == pytest.approx(tau * math.log(100), rel=0.02)
     assert float(figures["i_dev_pct"]) == pytest.approx(2.0, abs=0.01)
     assert float(figures["i_src1_ua"]) == pytest.approx(10.2, rel=1e-4)
-    assert float(figures["idd_ua"]) == pytest.approx(25.0, rel=1e-3)
+    assert float(figures["idd_ua"]) == pytest.approx(25.04, rel=1e-4)
     assert float(figures["ioff_na"]) == pytest.approx(40.0, rel=1e-3)
 
 
