@@ -4,9 +4,13 @@ PYTHON ?= python3
 LEAVES := $(addprefix cells/mikab_,$(addsuffix .spice,startup core ota vi mirror))
 CONFIG := signoff/mikab.toml
 
-.PHONY: all netlists sim test pytest signoff clean
+.PHONY: all deps netlists sim test pytest signoff clean
 
 all: netlists
+
+# Python packages the measurements and tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
 
 # coefficient-restored copies of the leaf cells, one folder a corner
 netlists: build/netlists/.done
@@ -15,10 +19,10 @@ build/netlists/.done: $(LEAVES) mikab/restore.py mikab/netlist.py signoff/mikab.
 	touch $@
 
 # the whole circuit at typical
-sim: netlists
+sim: deps netlists
 	signoff sim $(CONFIG) wake --corner tt --samples 0
 
-pytest: netlists
+pytest: deps netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists

@@ -3,11 +3,11 @@ Mikab output current noise of isrc0, 1 Hz to 100 kHz
 .include cells/mikab_bias.spice
 .include benches/fixture.spice
 
-Vsupply supply 0 dc {vdd} pwl(0 0 1u {vdd})
+Vsupply supply 0 dc {vdd} ac 1 pwl(0 0 1u {vdd})
 Rsupply supply vdda 1
 Renable vdda en 1k
 
-* isrc0 as a voltage, 1 V per A
+* isrc0 as a voltage, 1 V per A; the supply carries the AC value that .noise needs for its input
 Hsense sensed 0 vsense0 1
 
 .control

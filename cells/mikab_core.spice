@@ -17,6 +17,12 @@ xcf pgf vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, 1 pF with MP3's gate
 * nbias diode
 xmn nbias nbias vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 uA at tt sets the 2 um per uA scale of every nbias tail
 
+* start-up bleed
+* About 2.6% of I0 from tb, biased from nbias. While the core is still off and nbias is kicked,
+* this keeps tb under ta, so OTA1 pulls pg down instead of acting on leakage levels. In
+* operation it moves the outputs by about 0.3% at tt, which the trim takes out.
+xbleed tb nbias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ W/L of 1/38 against the nbias diode, 40 nA at tt
+
 * R2a and R2b
 xr2a1 ta ea vssa sky130_fd_pr__res_xhigh_po_0p35 l=2.3 $ two 16.7 kOhm strips in parallel make 8.35 kOhm, 0.23 of R1, at half the mismatch of one strip
 xr2a2 ta ea vssa sky130_fd_pr__res_xhigh_po_0p35 l=2.3 $ as xr2a1

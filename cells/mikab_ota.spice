@@ -1,6 +1,6 @@
 * Mikab two-stage Miller OTA, used as OTA1 (core loop) and OTA2 (converter loop)
-* Defaults are OTA1's. OTA2 is placed with i2=6 rdeg_l=200 cc_w=26 cc_l=26 rz_l=8.
-.subckt mikab_ota vdda vssa en enb inp inn out nbias i2=3 rdeg_l=10 cc_w=18 cc_l=18 rz_l=10
+* Defaults are OTA1's. OTA2 is placed with i2=6 rdeg_l=100 cc_w=35 cc_l=35 rz_l=43.
+.subckt mikab_ota vdda vssa en enb inp inn out nbias i2=3 rdeg_l=10 cc_w=18 cc_l=18 rz_l=72
 
 * split tail, 1 uA a side
 * Each side is a 3x3 array of the W=2 L=3 unit: the W/L of one unit at nine times the area.
@@ -47,18 +47,16 @@ xdrv out x vdda vdda sky130_fd_pr__pfet_01v8_lvt w={0.75*i2} l=2 ad={0.22*i2} as
 xsink out nbias vssa vssa sky130_fd_pr__nfet_01v8 w={2*i2} l=3 ad={0.58*i2} as={0.58*i2} pd={4*i2+0.58} ps={4*i2+0.58}
 
 * Miller compensation
-* The output plate goes through a switch that opens while en is low, because the start-up holds
-* out at vdda then. The open plate is kept no lower than about one lvt threshold under vdda, near
-* the charge the capacitor has when on, so a restart needs little slewing. Just after a supply
-* ramp the plate sits near vdda instead, and the first start slews about 0.3 V more.
-xrz x z vssa sky130_fd_pr__res_xhigh_po_0p35 l={rz_l}
-xcc z m sky130_fd_pr__cap_mim_m3_1 w={cc_w} l={cc_l}
-xsw m en out vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpre vdda enb m vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The capacitor goes straight to the output. While en is low both plates sit at vdda (x by the
+* clamp below, the output by the start-up), so every start begins from the same charge.
+* The nulling resistor is high_po at about 1 kOhm a um, because res_xhigh_po in series with
+* a capacitor let its plate drift to hundreds of volts in ngspice.
+xrz x z vssa sky130_fd_pr__res_high_po_0p35 l={rz_l}
+xcc z out sky130_fd_pr__cap_mim_m3_1 w={cc_w} l={cc_l}
 
 * off-state clamp
 * x goes to vdda while en is low, so the driver is off whatever the output does.
-* This and the two devices above are small switches, at L=0.5 to keep their leakage low.
+* L=0.5 keeps its leakage low.
 xclx x en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends mikab_ota

@@ -94,23 +94,59 @@ def split_control(text):
     return text[:start], text[start:end + len(".endc")]
 
 
-def nodesets(circuit, folder, nets=SETTLE_NETS, settle=SETTLE_TIME):
-    """`.nodeset` lines from a transient that brings the circuit up from a supply ramp.
+def settled(circuit, folder, nets=SETTLE_NETS, settle=SETTLE_TIME):
+    """Net voltages that a transient reaches after bringing the circuit up from a supply ramp.
 
-    ngspice's operating point of this circuit can land on a false solution (the
-    res_xhigh_po model allows hundreds of volts), so AC and noise runs start from
-    the state that a transient reaches instead. The circuit's supply must be a
-    source with a DC value and a ramp from 0 V at t = 0.
+    The circuit's supply must be a source with a DC value and a ramp from 0 V at t = 0.
     """
     control = [".control", "set num_threads=1", f"tran 20n {settle:g} 0 50n"]
     for index, net in enumerate(nets):
-        control.append(f"meas tran settled{index} find v({net}) at={settle * 0.99:g}")
+        probe = net if net.startswith(("v(", "i(")) else f"v({net})"
+        control.append(f"meas tran settled{index} find {probe} at={settle * 0.99:g}")
     control.append(".endc")
     stdout = run("\n".join([circuit, *control, ".end"]), folder, "settle")
-    lines = []
+    values = {}
     for index, net in enumerate(nets):
         found = re.findall(rf"^settled{index}\s*=\s*(\S+)", stdout, re.MULTILINE)
         if len(found) != 1:
             raise RuntimeError(f"settling run gave no value for {net}")
-        lines.append(f".nodeset v({net})={float(found[0]):.6g}")
-    return lines
+        values[net] = float(found[0])
+    return values
+
+
+def last_point(path):
+    """Node voltages at the last point of an ngspice ASCII raw file."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise ValueError(f"{path}: not an ngspice ASCII raw file") from None
+    variables = [lines[first + i].split() for i in range(count)]
+    rows = [l.split() for l in lines[values_at:] if l.strip()]
+    if len(rows) < count or len(rows) % count:
+        raise ValueError(f"{path}: {len(rows)} values for {count} variables")
+    last = rows[-count:]
+    numbers = [float(last[0][1])] + [float(row[0]) for row in last[1:]]
+    return {var[1]: value for var, value in zip(variables, numbers) if var[2] == "voltage" and "#" not in var[1]}
+
+
+def nodesets(circuit, folder, settle=SETTLE_TIME):
+    """`.nodeset` lines for every node, at the state a transient reaches.
+
+    ngspice's operating point of this circuit can land on a false solution (the
+    res_xhigh_po model allows hundreds of volts) or on the off state of the
+    start-up's logic, so AC and noise runs start from the state that a transient
+    reaches from a supply ramp instead. The circuit's supply must be a source with
+    a DC value and a ramp from 0 V at t = 0.
+    """
+    # only the last 0.5% of the run is kept
+    control = [".control", "set num_threads=1", f"tran 20n {settle:g} {settle * 0.995:g} 50n",
+               "set filetype=ascii", "write settle.raw", ".endc"]
+    folder = Path(folder)
+    run("\n".join([circuit, *control, ".end"]), folder, "settle")
+    state = last_point(folder / "settle.raw")
+    if not state:
+        raise RuntimeError("settling run wrote no node voltages")
+    return [f".nodeset {name}={value:.6g}" for name, value in sorted(state.items())]
