@@ -76,7 +76,9 @@ def main():
         control.append("ac dec 1 10 100k")
         for name, *_ in OTAS:
             control.append(f"let g_{name} = db(mag(v(out_{name})))")
-            control.append(f"echo gain_{name} {index} $&g_{name}[0] $&g_{name}[4]")
+            control.append(f"let low_{name} = g_{name}[0]")
+            control.append(f"let high_{name} = g_{name}[4]")
+            control.append(f"echo gain_{name} {index} $&low_{name} $&high_{name}")
         control.append("op")
         for name, *_ in OTAS:
             control.append(f"echo hold_{name} {index} $&v(out_{name}) $&v(target_{name})")

@@ -1,0 +1,97 @@
+# Mikab
+
+Mikab is a microamp bias and reference block for SKY130. It delivers two sourcing and two
+sinking 10 uA currents, trimmed at 27 C by five static pins, and is meant for a wearable
+biopotential sensor that powers its front end in short bursts. The block is switched off
+between bursts, so its main figure is the wake-up time: all four outputs must be within 1%
+of their settled value 5 us after `en` rises. The enable-gated start-up that makes this
+safe is the heart of the design.
+
+Everything here is hand-written SPICE at the transistor level, simulated in ngspice with
+the kit's models. The bandgap core has not been drawn yet.
+
+## Block diagram
+
+```
+ en ──► mikab_startup ── kick on pg and nbias (fades out as I0 comes up), off-state clamps ──┐
+                                                                                             │
+ mikab_bgr   MP1 MP2 MP3 (gate pg) ◄──────────────────────────────────────────────────────────┘
+              │    │    └─► nbias (OTA tails)          OTA1 (mikab_ota): tb, ta ─► pg
+             ta   tb
+             R2a  R2b            ta = vbg, about 0.70 V at 27 C
+             Q1   R1 ─ Q2 (8 units)
+                  │ vbg
+ mikab_vi     OTA2 (mikab_ota, own compensation) forces vbg on vr ─► vpg ─► MPV + cascode ─► vr
+              ─► Rvi + five-segment trim ladder ─► vssa   (2.5 uA)
+ mikab_mirror vpg ─► cascoded PMOS x4 ─► isrc0, isrc1
+              vpg ─► PMOS x1 ─► NMOS diode (vng) ─► cascoded NMOS x4 ─► isnk0, isnk1
+```
+
+The core runs I0 = dVEB / R1, about 1.5 uA at 27 C, and holds `ta` equal to `tb` through
+OTA1. Its output `vbg` is VEB1 plus a small PTAT share (R2/R1 of about 0.23), chosen so that
+vbg over a res_xhigh_po resistor, not vbg itself, is flat over temperature. OTA2 forces vbg
+across Rvi (about 281 kOhm at the nominal code 18) through MPV, and the mirror bank scales the
+2.5 uA by four. When `en` is low every gate is parked at its rail and the block draws only
+leakage.
+
+## Ports
+
+SPICE order of `mikab_bias`: `vdda vssa en trim4 trim3 trim2 trim1 trim0 isrc0 isrc1 isnk0 isnk1`.
+
+| port | direction | description |
+|---|---|---|
+| vdda, vssa | supply | 1.62 to 1.98 V |
+| en | input | high turns the block on, CMOS levels of vdda |
+| trim4 .. trim0 | input | static binary code, nominal 18, a higher code gives more current |
+| isrc0, isrc1 | output | 10 uA sourced into a pin from 0.45 V to vdda - 0.45 V |
+| isnk0, isnk1 | output | 10 uA sunk, same range |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+Two commands, from the project's root on a machine with the tools below:
+
+| command | what it does |
+|---|---|
+| `make sim` | the main job: the whole circuit at the typical corner (the wake bench) |
+| `make test` | what CI runs: the Python tests, then `signoff run signoff/mikab.toml` whole |
+
+`make test` takes about TEST_MINUTES minutes on 8 cores. `bash .ci/run` does the same on a fresh
+machine and prints the open items first.
+
+The project needs:
+
+- ngspice 45 and the SKY130 kit under `$PDK_ROOT/sky130A`;
+- Python 3.11 with NumPy and pytest (`make` installs the two packages);
+- `signoff`, the project's sign-off command. It runs every bench at every corner and the
+  mismatch sets, and holds each figure to the specification's limits. Its last line is the
+  verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+  failed is on the list of open items in `signoff/pending`.
+
+## Layout of the project
+
+| path | contents |
+|---|---|
+| `cells/` | one hand-written subcircuit a block: mikab_startup, mikab_core, mikab_ota, mikab_bgr, mikab_vi, mikab_mirror, mikab_bias |
+| `benches/` | ngspice decks, one a bench, and the command benches (trim, loop gain, input range, noise) that assemble their own decks |
+| `mikab/` | coefficient-restored netlists, deck assembly and the waveform measurements |
+| `model/` | the trim procedure |
+| `signoff/` | the specification's limits (a copy of the locked file), the configuration and the open items |
+| `tests/` | pytest tests of every measurement and netlist step; `tests/cases/` holds their inputs |
+| `doc/` | the design review table and the design failures met so far |
+
+## Simulation notes
+
+ngspice drops the temperature coefficient of res_xhigh_po, so `make netlists` writes a copy of
+every leaf cell, one a corner, in which each resistor body carries the card's tc1 and tc2 at
+that corner's temperature and sheet resistance. Every bench simulates these copies, and every
+figure in this file comes from them. The trim bench writes its own copy for each temperature
+of its sweep. Every simulation uses gear integration, because trapezoidal integration rings
+on the current into the 2 pF loads.
+
+The AC, noise and input-range benches do not trust ngspice's operating point of this circuit,
+which can land on a false solution. They bring the circuit up in a transient first, seed every
+node with the state it reached, and check that the outputs are on before they report.
