@@ -4,7 +4,6 @@ usage: python3 benches/loop.py DECK SUBCKT INSTANCE NET
 The deck drives the series source `vinj` between NET and NET_loop and the shunt source `iinj` into NET.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -13,21 +12,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from mikab.deck import body, inline, nodesets, run, split_control  # noqa: E402
+from mikab.deck import body, from_signoff, nodesets, outputs_on, run, split_control  # noqa: E402
 from mikab.netlist import break_loop  # noqa: E402
 from mikab.waveform import loop_gain, phase_margin, read_wrdata  # noqa: E402
-
-OUTPUTS = ("src0", "src1", "snk0", "snk1")
 
 
 def main(argv):
     if len(argv) != 4:
         sys.exit(__doc__)
     deck_path, subckt, instance, net = argv
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cells_file = Path(os.environ["SIGNOFF_NETLIST"])
-    cells = inline(cells_file.read_text(), cells_file.parent)
+    folder, header, cells = from_signoff()
 
     bench = body(ROOT / deck_path, ROOT)
     everything = break_loop(cells + "\n" + bench, subckt, instance, net, f"{net}_loop")
@@ -36,18 +30,9 @@ def main(argv):
     seeds = nodesets(circuit, folder / "settle")
     stdout = run("\n".join([circuit, *seeds, control, ".end"]), folder, "loop")
 
-    # operating point: the start-up must have let go and the outputs must be on
-    values = {}
-    for line in stdout.splitlines():
-        parts = line.replace("=", " ").split()
-        if len(parts) == 2 and parts[0] in OUTPUTS:
-            values[parts[0]] = float(parts[1])
-    if sorted(values) != sorted(OUTPUTS):
-        raise SystemExit("operating point currents not printed")
-    for name, value in values.items():
+    # the operating point must be the on state
+    for name, value in outputs_on(stdout).items():
         print(f"op_{name}_ua = {value * 1e6:.4f}")
-    if not all(5e-6 < abs(v) < 20e-6 for v in values.values()):
-        raise SystemExit("operating point is not the on state")
 
     voltage = read_wrdata(folder / "voltage.dat")
     current = read_wrdata(folder / "current.dat")

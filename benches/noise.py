@@ -13,11 +13,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from mikab.deck import body, inline, nodesets, run, split_control  # noqa: E402
+from mikab.deck import body, from_signoff, nodesets, outputs_on, run, split_control  # noqa: E402
 from mikab.netlist import add_body_noise, read_card  # noqa: E402
 
 SHEET = {"low": 1700.0, "high": 2300.0}
-OUTPUTS = ("src0", "src1", "snk0", "snk1")
 
 
 def total(stdout):
@@ -28,10 +27,7 @@ def total(stdout):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cells_file = Path(os.environ["SIGNOFF_NETLIST"])
-    cells = inline(cells_file.read_text(), cells_file.parent)
+    folder, header, cells = from_signoff()
     temp = float(os.environ["SIGNOFF_TEMP"])
     sheet = SHEET.get(os.environ.get("SIGNOFF_RES", ""), 2000.0)
     bench = body(ROOT / "benches" / "noise.sp", ROOT)
@@ -43,13 +39,8 @@ def main():
     noisy, count = add_body_noise(circuit, temp, sheet, read_card(os.environ["PDK_ROOT"]))
     added = run("\n".join([noisy, *seeds, control, ".end"]), folder / "bodies", "noise")
 
-    values = {}
-    for line in added.splitlines():
-        parts = line.replace("=", " ").split()
-        if len(parts) == 2 and parts[0] in OUTPUTS:
-            values[parts[0]] = float(parts[1])
-    if sorted(values) != sorted(OUTPUTS) or not all(5e-6 < v < 20e-6 for v in values.values()):
-        raise SystemExit(f"operating point is not the on state: {values}")
+    outputs_on(plain)
+    outputs_on(added)
 
     print(f"* {count} res_xhigh_po bodies given their thermal noise by twins")
     print(f"in_rms_na_plain = {total(plain) * 1e9:.4f}")

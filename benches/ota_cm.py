@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from mikab.deck import body, inline, run, settled  # noqa: E402
+from mikab.deck import body, from_signoff, run, settled  # noqa: E402
 from mikab.netlist import instance_line  # noqa: E402
 from mikab.waveform import common_mode_edges  # noqa: E402
 
@@ -33,10 +33,7 @@ STEP = 0.01
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cells_file = Path(os.environ["SIGNOFF_NETLIST"])
-    cells = inline(cells_file.read_text(), cells_file.parent)
+    folder, header, cells = from_signoff()
     vdd = float(os.environ["SIGNOFF_VDD"])
     bench = body(ROOT / "benches" / "ota_cm.sp", ROOT)
 

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from mikab.deck import body, inline, run, set_conditions  # noqa: E402
+from mikab.deck import body, from_signoff, run, set_conditions  # noqa: E402
 from mikab.netlist import read_card, restore_tc  # noqa: E402
 from mikab.waveform import read_wrdata, window_mean  # noqa: E402
 from model.trim import range_margin, search  # noqa: E402
@@ -24,10 +24,7 @@ OUTPUTS = ("src0", "src1", "snk0", "snk1")
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cells_file = Path(os.environ["SIGNOFF_NETLIST"])
-    cells = inline(cells_file.read_text(), cells_file.parent)
+    folder, header, cells = from_signoff()
     card = read_card(os.environ["PDK_ROOT"])
 
     def point(code, temp, vdd):
@@ -53,7 +50,7 @@ def main():
         return sum(values.values()) / len(values)
 
     code, runs = search(mean_current, TARGET)
-    print(f"* search runs: " + ", ".join(f"{c}: {i * 1e6:.3f} uA" for c, i in runs))
+    print("* search runs: " + ", ".join(f"{c}: {i * 1e6:.3f} uA" for c, i in runs))
     print(f"code = {code}")
 
     worst = 0.0

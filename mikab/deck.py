@@ -150,3 +150,28 @@ def nodesets(circuit, folder, settle=SETTLE_TIME):
     if not state:
         raise RuntimeError("settling run wrote no node voltages")
     return [f".nodeset {name}={value:.6g}" for name, value in sorted(state.items())]
+
+
+OUTPUTS = ("src0", "src1", "snk0", "snk1")
+
+
+def from_signoff():
+    """(run folder, header text, cell netlist text) that the sign-off tool hands a command bench."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells_file = Path(os.environ["SIGNOFF_NETLIST"])
+    return folder, header, inline(cells_file.read_text(), cells_file.parent)
+
+
+def outputs_on(stdout, low=5e-6, high=20e-6):
+    """The four output currents an ngspice run printed as `src0 = value` lines; all must be on."""
+    values = {}
+    for line in stdout.splitlines():
+        parts = line.replace("=", " ").split()
+        if len(parts) == 2 and parts[0] in OUTPUTS:
+            values[parts[0]] = float(parts[1])
+    if sorted(values) != sorted(OUTPUTS):
+        raise RuntimeError(f"output currents not printed: {sorted(values)}")
+    if not all(low < abs(value) < high for value in values.values()):
+        raise RuntimeError(f"the outputs are not on: {values}")
+    return values

@@ -106,15 +106,9 @@ def restore_tc(text, temp, card):
     return "\n".join(out) + "\n", count
 
 
-def break_loop(text, subckt, instance, net, new_net):
-    """Copy of a netlist with one pin of one instance moved from net to new_net.
-
-    The caller adds its injection source between new_net and net. Exactly one pin
-    of the instance inside the named subcircuit must sit on net.
-    """
-    out = []
+def _walk(text, subckt, instance):
+    """Logical lines of a netlist, each with a flag that marks the instance inside the subcircuit."""
     inside = False
-    done = False
     for line in _logical_lines(text):
         tokens = line.split()
         head = tokens[0].lower() if tokens else ""
@@ -122,7 +116,19 @@ def break_loop(text, subckt, instance, net, new_net):
             inside = True
         elif head == ".ends":
             inside = False
-        elif inside and head == instance.lower():
+        yield line, tokens, inside and head == instance.lower()
+
+
+def break_loop(text, subckt, instance, net, new_net):
+    """Copy of a netlist with one pin of one instance moved from net to new_net.
+
+    The caller adds its injection source between new_net and net. Exactly one pin
+    of the instance inside the named subcircuit must sit on net.
+    """
+    out = []
+    done = False
+    for line, tokens, found in _walk(text, subckt, instance):
+        if found:
             pins = [i for i, t in enumerate(tokens[1:], 1) if "=" not in t][:-1]
             hits = [i for i in pins if tokens[i] == net]
             if len(hits) != 1:
@@ -134,6 +140,14 @@ def break_loop(text, subckt, instance, net, new_net):
     if not done:
         raise ValueError(f"no instance {instance} in subcircuit {subckt}")
     return "\n".join(out) + "\n"
+
+
+def instance_line(text, subckt, instance):
+    """Tokens of one instance line inside one subcircuit."""
+    for _, tokens, found in _walk(text, subckt, instance):
+        if found:
+            return tokens
+    raise ValueError(f"no instance {instance} in subcircuit {subckt}")
 
 
 BOLTZMANN_ZERO = 273.15
@@ -173,17 +187,3 @@ def add_body_noise(text, temp, sheet, card, scale=1e4):
         count += 1
     return "\n".join(out) + "\n", count
 
-
-def instance_line(text, subckt, instance):
-    """Tokens of one instance line inside one subcircuit."""
-    inside = False
-    for line in _logical_lines(text):
-        tokens = line.split()
-        head = tokens[0].lower() if tokens else ""
-        if head == ".subckt" and len(tokens) > 1 and tokens[1].lower() == subckt.lower():
-            inside = True
-        elif head == ".ends":
-            inside = False
-        elif inside and head == instance.lower():
-            return tokens
-    raise ValueError(f"no instance {instance} in subcircuit {subckt}")

@@ -153,3 +153,13 @@ def test_last_point_garbled(tmp_path):
     raw.write_text("Title: t\nNo. Variables: 3\nVariables:\n\t0\ttime\ttime\n")
     with pytest.raises(ValueError):
         last_point(raw)
+
+
+def test_outputs_on():
+    from mikab.deck import outputs_on
+    text = "src0 = 1.0e-05\nsrc1 = 1.0e-05\nsnk0 = -1.0e-05\nsnk1 = 9.9e-06\n"
+    assert outputs_on(text)["snk0"] == -1e-05
+    with pytest.raises(RuntimeError):
+        outputs_on(text.replace("9.9e-06", "2.5e-04"))
+    with pytest.raises(RuntimeError):
+        outputs_on(text.replace("snk1 = 9.9e-06\n", ""))

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the
+specification and the plan. They worked concrete cases through it by reading and
+calculation, and each fault they could show is a row below (DR1 to DR9). A second reading
+of the plan and the specification raised two more cases (R1 and R2). Every row names the
+bench or test that covers it and its result as now measured. All results are from the
+schematic with the res_xhigh_po coefficient restored, run by ``signoff run
+signoff/mikab.toml`` at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and
+cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 12 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result now
+   * - DR1
+     - OTA2 with OTA1's sizing crosses near 9 MHz, above its Miller zero and the vpg pole,
+       so the converter loop has negative phase margin at every corner.
+     - blocks vi_loop_margin
+     - OTA2 keeps the two-stage Miller topology with its own parameters: a source-degenerated
+       input pair (gm1 near 2/R), its own Miller capacitor and nulling resistor, and 6 uA in
+       its second stage.
+     - ``vi_loop`` at three corners
+     - DR1_RESULT
+   * - DR2
+     - The core's loop factor is (gm/I of MP) times dVEB, 0.5 to 1.6, and the Miller zero was
+       left out of the margin budget.
+     - degrades margin
+     - OTA1's capacitor and nulling resistor sized for that factor. A positive path from pg
+       through MP3 and nbias to OTA1's second-stage sink, found in simulation, is broken by a
+       0.5 us low-pass on MP3's gate (see the design failures).
+     - ``core_loop`` at three corners
+     - DR2_RESULT
+   * - DR3
+     - At ss_cold vpg must fall 1.15 V and vng rise 0.7 V from the rails, and a release at 5% of
+       I0 leaves OTA1 to slew pg, so the wake-up takes 5.6 to 7 us.
+     - blocks wake_time
+     - Outputs turned off at the cascode gates, a start-up kick on pg and nbias that fades out
+       as I0 passes about 0.65 of its final value (inside 30 to 80%), mirror units sized for the
+       mismatch budget. The replica kicks on vpg and vng were built and then removed, because
+       OTA2 biased by the kicked nbias brought vpg down sooner than either replica.
+     - ``wake`` at ss_cold, ``toggle`` with a 0.2 us off time
+     - DR3_RESULT
+   * - DR4
+     - A series ladder centred on code 16 reaches only -22.4% at ff_hot, 4.8 to 8.7% short of
+       the row's 10% margin.
+     - blocks trim_range
+     - Ladder from 0.77 to 1.33 of the nominal resistance in 31 equal steps, nominal code 18.
+     - ``trim`` at ff_hot and ss_cold
+     - DR4_RESULT
+   * - DR5
+     - R2/R1 = 0.72 was fitted with VEB at a fixed current and one tc1, which leaves a trimmed
+       drift of -2.4 and +1.6% at ss_cold.
+     - degrades margin
+     - R2/R1 of about 0.23, fitted on the deck with the coefficient restored.
+     - ``trim`` at every corner; ``tests/test_netlist.py`` checks the restored resistance at
+       -20 and 85 C for res low and high
+     - DR5_RESULT
+   * - DR6
+     - With a pfet_01v8 mirror load, the OTAs' upper input edge at ss_cold is 0.69 to 0.93 V
+       against an operating level of 0.80 V.
+     - blocks ota_common_mode
+     - pfet_01v8_lvt load and second stage.
+     - ``ota_cm`` sweeping both edges at three corners, ``ramp_slow``
+     - DR6_RESULT
+   * - DR7
+     - If every mismatch sample prints only ``failures = 0``, nothing shows that mismatch acts.
+     - blocks the start-up mismatch rows
+     - The ramp and toggle benches print the settled currents of every judged start.
+     - ``startup_ramp_fast_mismatch``, ``startup_toggle_mismatch``
+     - DR7_RESULT
+   * - DR8
+     - A toggle bench that judges a 1 us pulse 5 us after it began fails a working block.
+     - blocks startup_toggle
+     - Judged starts stay on for 10 us; pulses of 1 to 5 us and off times from 0.2 us are
+       interruptions before judged starts.
+     - ``toggle``; ``tests/test_post.py`` counts starts on known waveforms
+     - DR8_RESULT
+   * - DR9
+     - A failure band of 8 to 12 uA lies 1.7% from the ff_hot current.
+     - degrades margin
+     - Band of 7 to 13 uA.
+     - the ramp and toggle benches
+     - DR9_RESULT
+   * - R1
+     - Only the trim and model benches restored the res_xhigh_po coefficient, so wake-up,
+       start-up and loop benches ran with I0 at 0.73 of nominal at ss_cold instead of 0.65,
+       and at 1.40 instead of 1.62 at ff_hot, hiding about 11% of slew and bandwidth.
+     - blocks wake_time on silicon
+     - Every bench simulates the coefficient-restored copies (``make netlists``), at the
+       corner's temperature and sheet resistance. The wake-up budget is redone below with I0 at
+       0.65 of nominal.
+     - every bench
+     - R1_RESULT
+   * - R2
+     - With a plain Miller OTA2 (Cc about 32 pF) vpg slews at 46 mV/us at ss_cold, so a vpg
+       left 0.2 V off takes 4.4 us to correct.
+     - blocks wake_time
+     - OTA2's degenerated pair lets its Miller capacitor shrink to about 2.5 pF, for a slew rate
+       of 0.24 to 0.41 V/us at ss_cold (first-stage test bench). Both of OTA2's Miller plates
+       start from vdda, about 0.2 to 0.4 V from their on-state difference. Replica-derived kicks
+       on vpg and its first stage were tried and removed (see DR3).
+     - ``wake`` at ss_cold, ``toggle``
+     - R2_RESULT
+
+Wake-up budget at ss_cold
+-------------------------
+
+WAKE_BUDGET
