@@ -4,15 +4,7 @@
 * current sources
 xmp1 ta pg vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24 um2 for about 1 mV of VT mismatch, W/L of 1.5 keeps it saturated at ss_cold
 xmp2 tb pg vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to MP1
-xmp3 nbias pgf vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to MP1, so nbias carries I0
-
-* nbias copy filter
-* MP3's gate follows pg through a 0.5 us low-pass. OTA1's second-stage sink runs from nbias,
-* so pg also reaches OTA1's output through MP3 and nbias, with positive sign and a gain near
-* one. Unfiltered, that path left the core loop with 32 degrees of phase margin and 2 dB of
-* gain margin at tt, and let I0 run away once the start-up let go.
-xrf pg pgf vssa sky130_fd_pr__res_xhigh_po_0p35 l=68 $ 500 kOhm
-xcf pgf vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, 1 pF with MP3's gate
+xmp3 nbias pg vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to MP1, so nbias carries I0 with no lag
 
 * nbias diode
 xmn nbias nbias vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 uA at tt sets the 2 um per uA scale of every nbias tail

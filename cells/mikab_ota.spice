@@ -1,6 +1,6 @@
 * Mikab two-stage Miller OTA, used as OTA1 (core loop) and OTA2 (converter loop)
-* Defaults are OTA1's. OTA2 is placed with i2=6 rdeg_l=100 cc_w=35 cc_l=35 rz_l=43.
-.subckt mikab_ota vdda vssa en enb inp inn out nbias i2=3 rdeg_l=10 cc_w=18 cc_l=18 rz_l=72
+* Defaults are OTA1's. OTA2 is placed with i2=6 rdeg_l=100 cc_w=35 cc_l=35 rz_l=43 rs_l=4 cs_w=4.
+.subckt mikab_ota vdda vssa en enb inp inn out nbias i2=3 rdeg_l=10 cc_w=15 cc_l=15 rz_l=72 rs_l=34 cs_w=20
 
 * split tail, 1 uA a side
 * Each side is a 3x3 array of the W=2 L=3 unit: the W/L of one unit at nine times the area.
@@ -43,8 +43,14 @@ xldx x d1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 
 * second stage
 * driver at 0.75 um a uA, which puts x within about 50 mV of d1
 xdrv out x vdda vdda sky130_fd_pr__pfet_01v8_lvt w={0.75*i2} l=2 ad={0.22*i2} as={0.22*i2} pd={1.5*i2+0.58} ps={1.5*i2+0.58}
-* sink at the nbias density of 2 um a uA
-xsink out nbias vssa vssa sky130_fd_pr__nfet_01v8 w={2*i2} l=3 ad={0.58*i2} as={0.58*i2} pd={4*i2+0.58} ps={4*i2+0.58}
+* sink at the nbias density of 2 um a uA, behind a low-pass
+* In OTA1, pg reaches this sink through MP3 and nbias with positive sign and a gain near one,
+* which left the core loop with 32 degrees. The low-pass removes that path at the crossover.
+* It sits here rather than on MP3's gate so that nbias, and with it every tail, follows I0
+* without lag during the start-up. OTA2 has no such path and takes the smallest parts.
+xrs nbias ns vssa sky130_fd_pr__res_xhigh_po_0p35 l={rs_l} $ 250 kOhm in OTA1, 0.25 us with xcs and the sink's gate
+xcs ns vssa sky130_fd_pr__cap_mim_m3_1 w={cs_w} l={cs_w} $ 0.8 pF in OTA1
+xsink out ns vssa vssa sky130_fd_pr__nfet_01v8 w={2*i2} l=3 ad={0.58*i2} as={0.58*i2} pd={4*i2+0.58} ps={4*i2+0.58}
 
 * Miller compensation
 * The capacitor goes straight to the output. While en is low both plates sit at vdda (x by the
@@ -52,7 +58,7 @@ xsink out nbias vssa vssa sky130_fd_pr__nfet_01v8 w={2*i2} l=3 ad={0.58*i2} as={
 * The nulling resistor is high_po at about 1 kOhm a um, because res_xhigh_po in series with
 * a capacitor let its plate drift to hundreds of volts in ngspice.
 xrz x z vssa sky130_fd_pr__res_high_po_0p35 l={rz_l}
-xcc z out sky130_fd_pr__cap_mim_m3_1 w={cc_w} l={cc_l}
+xcc z out sky130_fd_pr__cap_mim_m3_1 w={cc_w} l={cc_l} $ 0.45 pF in OTA1, small so that x recovers quickly after the pg kick has dragged it down
 
 * off-state clamp
 * x goes to vdda while en is low, so the driver is off whatever the output does.

@@ -28,11 +28,21 @@ xkc kn pg vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6
 xks kn ref vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=4 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ 0.65 of the reference, 0.49 uA
 xkd kn kn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the shortfall
 xkcl kn enp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum clamp
-xknb nbias kn vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ nbias kick, 8 shortfalls, so the 2 pF of tails charge well inside a microsecond
+xknb nbias kn vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ nbias kick, about seven shortfalls, puts nbias above its final level within 0.8 us of en at ss_cold
 xkm kg kn vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight shortfalls into kg, so kg keeps up
 xkg kg kg vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode
 xkgc kg enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum clamp
 xkpg pg kg vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ pg kick, 80 shortfalls, enough to beat OTA1's driver before its capacitor has charged
+
+* nbias floor
+* A half-size copy of I0 against one reference sets a floor near 85% of I0 on nbias, so the OTA
+* tails run at nearly full current while OTA1 takes over from the kick and slews pg the rest
+* of the way. Above the floor it carries nothing and nbias is I0 alone.
+xfc fl pg vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of MP, as xkc
+xfs fl ref vssa vssa sky130_fd_pr__nfet_01v8 w=1.8 l=4 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ 0.9 of the reference, about 0.43 I0
+xfd fl fl vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the shortfall, long enough to copy it well
+xfcl fl enp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum clamp
+xfnb nbias fl vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the shortfall, which tops nbias up to the floor
 
 * current limit
 * A sixth-size copy of I0 against the reference pulls pg up above about 3 I0. Beyond that
