@@ -28,7 +28,7 @@ cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
        input pair (gm1 near 2/R), its own Miller capacitor and nulling resistor, and 6 uA in
        its second stage.
      - ``vi_loop`` at three corners
-     - DR1_RESULT
+     - met: 78.9, 78.7 and 78.1 degrees at tt, ss_cold and ff_hot, crossover 1.1 to 1.9 MHz
    * - DR2
      - The core's loop factor is (gm/I of MP) times dVEB, 0.5 to 1.6, and the Miller zero was
        left out of the margin budget.
@@ -37,24 +37,24 @@ cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
        through MP3 and nbias to OTA1's second-stage sink, found in simulation, is broken by a
        0.5 us low-pass on MP3's gate (see the design failures).
      - ``core_loop`` at three corners
-     - DR2_RESULT
+     - met: 80.7, 83.4 and 79.2 degrees, crossover 1.2 to 2.1 MHz
    * - DR3
      - At ss_cold vpg must fall 1.15 V and vng rise 0.7 V from the rails, and a release at 5% of
        I0 leaves OTA1 to slew pg, so the wake-up takes 5.6 to 7 us.
      - blocks wake_time
      - Outputs turned off at the cascode gates, a start-up kick on pg and nbias that fades out
-       as I0 passes about 0.65 of its final value (inside 30 to 80%), mirror units sized for the
-       mismatch budget. The replica kicks on vpg and vng were built and then removed, because
+       as I0 passes about 0.65 of its final value (inside 30 to 80%), a floor that holds nbias
+       near 85% of I0 while OTA1 takes over, and mirror units sized for the mismatch budget. The replica kicks on vpg and vng were built and then removed, because
        OTA2 biased by the kicked nbias brought vpg down sooner than either replica.
      - ``wake`` at ss_cold, ``toggle`` with a 0.2 us off time
-     - DR3_RESULT
+     - met: 2.28, 2.86 and 1.30 us; no toggle failure, 0.2 us off times included
    * - DR4
      - A series ladder centred on code 16 reaches only -22.4% at ff_hot, 4.8 to 8.7% short of
        the row's 10% margin.
      - blocks trim_range
      - Ladder from 0.77 to 1.33 of the nominal resistance in 31 equal steps, nominal code 18.
      - ``trim`` at ff_hot and ss_cold
-     - DR4_RESULT
+     - met: the range reaches 10.2% past the target at ff_hot (code 8) and 14.5% at ss_cold (code 25)
    * - DR5
      - R2/R1 = 0.72 was fitted with VEB at a fixed current and one tc1, which leaves a trimmed
        drift of -2.4 and +1.6% at ss_cold.
@@ -62,33 +62,33 @@ cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
      - R2/R1 of about 0.23, fitted on the deck with the coefficient restored.
      - ``trim`` at every corner; ``tests/test_netlist.py`` checks the restored resistance at
        -20 and 85 C for res low and high
-     - DR5_RESULT
+     - met: trimmed error 1.68, 1.11 and 1.22% over -20 to 85 C and 1.62 to 1.98 V; the restoring test passes
    * - DR6
      - With a pfet_01v8 mirror load, the OTAs' upper input edge at ss_cold is 0.69 to 0.93 V
        against an operating level of 0.80 V.
      - blocks ota_common_mode
      - pfet_01v8_lvt load and second stage.
      - ``ota_cm`` sweeping both edges at three corners, ``ramp_slow``
-     - DR6_RESULT
+     - met: the smaller margin is 187 mV (OTA1 at ff_hot); at ss_cold OTA1 works from 0.48 to 1.15 V about 0.78 V; ramp_slow has no failure
    * - DR7
      - If every mismatch sample prints only ``failures = 0``, nothing shows that mismatch acts.
      - blocks the start-up mismatch rows
      - The ramp and toggle benches print the settled currents of every judged start.
      - ``startup_ramp_fast_mismatch``, ``startup_toggle_mismatch``
-     - DR7_RESULT
+     - met: no failure in any of 30 samples of either row, each printing its settled currents (2 to 3% spread)
    * - DR8
      - A toggle bench that judges a 1 us pulse 5 us after it began fails a working block.
      - blocks startup_toggle
      - Judged starts stay on for 10 us; pulses of 1 to 5 us and off times from 0.2 us are
        interruptions before judged starts.
      - ``toggle``; ``tests/test_post.py`` counts starts on known waveforms
-     - DR8_RESULT
+     - met: ten judged starts and six interruptions a run, no failure at any corner
    * - DR9
      - A failure band of 8 to 12 uA lies 1.7% from the ff_hot current.
      - degrades margin
      - Band of 7 to 13 uA.
      - the ramp and toggle benches
-     - DR9_RESULT
+     - applied in ``mikab/post.py``; settled currents lie between 8.65 and 11.65 uA at the corners
    * - R1
      - Only the trim and model benches restored the res_xhigh_po coefficient, so wake-up,
        start-up and loop benches ran with I0 at 0.73 of nominal at ss_cold instead of 0.65,
@@ -98,19 +98,41 @@ cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
        corner's temperature and sheet resistance. The wake-up budget is redone below with I0 at
        0.65 of nominal.
      - every bench
-     - R1_RESULT
+     - fixed: I0 is 0.65 of nominal at ss_cold in every bench, and every figure here comes from those copies
    * - R2
      - With a plain Miller OTA2 (Cc about 32 pF) vpg slews at 46 mV/us at ss_cold, so a vpg
        left 0.2 V off takes 4.4 us to correct.
      - blocks wake_time
-     - OTA2's degenerated pair lets its Miller capacitor shrink to about 2.5 pF, for a slew rate
-       of 0.24 to 0.41 V/us at ss_cold (first-stage test bench). Both of OTA2's Miller plates
-       start from vdda, about 0.2 to 0.4 V from their on-state difference. Replica-derived kicks
-       on vpg and its first stage were tried and removed (see DR3).
+     - OTA2's degenerated pair (gm1 near 2/R) lets its Miller capacitor shrink to about 2.5 pF
+       against the review's 32 pF. Both of its plates start from vdda, 0.2 to 0.4 V from their
+       on-state difference, and the nbias kick and floor give OTA2 nearly its full tail current
+       from 1 us after en. Replica-derived kicks on vpg were tried and removed (see DR3).
      - ``wake`` at ss_cold, ``toggle``
-     - R2_RESULT
+     - met on the schematic: wake-up 2.86 us at ss_cold, of which vpg takes until 2.6 us
 
 Wake-up budget at ss_cold
 -------------------------
 
-WAKE_BUDGET
+The plan budgeted the wake-up at ss_cold with I0 at 0.73 of nominal from a plain deck. With
+the coefficient restored I0 is 0.65 of nominal there, and the measured sequence after en
+rises, from the wake bench's deck with the inner nets saved, is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - event at ss_cold
+     - time after en (us)
+   * - reference current up, kick starts to pull pg down
+     - 0.5
+   * - core settled (pg within 5 mV, vbg within 1 mV)
+     - 1.9 to 2.0
+   * - nbias within 2 mV
+     - 2.3
+   * - vpg within 2 mV
+     - 2.6
+   * - all four outputs within 1%, 2 pF each at mid-rail
+     - 2.86
+   * - margin against 5 us
+     - 2.1
+
+At tt the same events come at 1.6, 1.7, 2.0 and 2.28 us.

@@ -48,7 +48,40 @@ SPICE order of `mikab_bias`: `vdda vssa en trim4 trim3 trim2 trim1 trim0 isrc0 i
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/mikab.toml` (the `make test` run) on the
+schematic, with the res_xhigh_po coefficient restored and estimated junction areas. No layout has
+been drawn, and the model is not built yet. Mismatch figures are from 30 fixed-seed samples at tt.
+
+| row (specification) | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| output deviation from 10 uA at code 18, untrimmed | 3% at tt, 20% | 1.05% | 13.5% | 16.5% | wake |
+| wake-up time, all four outputs within 1% | at most 5 us | 2.28 us | 2.86 us | 1.30 us | wake |
+| failed starts, 1 us supply ramps (3 starts) | 0 | 0 | 0 | 0 | ramp_fast |
+| failed starts, 1 ms supply ramps (2 starts) | 0 | 0 | 0 | 0 | ramp_slow |
+| failed starts, enable toggling (10 judged starts) | 0 | 0 | 0 | 0 | toggle |
+| failed starts in 30 mismatch samples, ramps and toggling | 0 | 0 and 0 | | | ramp_fast, toggle |
+| trimmed error, -20 to 85 C and 1.62 to 1.98 V | at most 5% (3% stretch) | 1.68% | 1.11% | 1.22% | trim |
+| trim range beyond the untrimmed error at 27 C | at least 10% | 23.6% | 14.5% | 10.2% | trim |
+| untrimmed spread, sigma over mean | at most 0.05 | 0.022 to 0.030 | | | wake |
+| change over supply and output voltage | at most 1% | 0.08% | 0.24% | 0.11% | compliance |
+| OTA input-range margin, smaller of the two OTAs | at least 0 mV | 258 mV | 302 mV | 187 mV | ota_cm |
+| core loop phase margin | at least 50 deg | 80.7 deg | 83.4 deg | 79.2 deg | core_loop |
+| converter loop phase margin | at least 50 deg | 78.9 deg | 78.7 deg | 78.1 deg | vi_loop |
+| supply current, outputs excluded | at most 40 uA at tt | 32.2 uA | 22.9 uA | 47.2 uA | wake |
+| off-state current | at most 100 nA | 0.16 nA | 0.05 nA | 0.63 nA | wake |
+| output current noise, 1 Hz to 100 kHz (reported) | 10 nA stretch | 2.88 nA | | | noise |
+| model against transistors | at most 1% | not built | | | model |
+
+The trim codes found at 27 C are 17, 25 and 8 at tt, ss_cold and ff_hot. The noise figure
+includes the thermal noise of the res_xhigh_po bodies, which ngspice leaves out, added by a
+noise twin across each body (2.79 nA without it).
+
+![Wake-up at three corners](doc/wake.png)
+
+![Trimmed output against temperature](doc/trim.png)
+
+The outputs stay off until vpg comes down, then overshoot by about 10% at tt and ff_hot and
+settle within 1% well before 5 us. At ss_cold they rise without overshoot.
 
 ## Running it
 
@@ -59,7 +92,7 @@ Two commands, from the project's root on a machine with the tools below:
 | `make sim` | the main job: the whole circuit at the typical corner (the wake bench) |
 | `make test` | what CI runs: the Python tests, then `signoff run signoff/mikab.toml` whole |
 
-`make test` takes about TEST_MINUTES minutes on 8 cores. `bash .ci/run` does the same on a fresh
+`make test` takes about five minutes on 8 cores. `bash .ci/run` does the same on a fresh
 machine and prints the open items first.
 
 The project needs:
