@@ -54,16 +54,19 @@ def trim():
             match = pattern.match(line)
             if match and int(match.group(1)) == code:
                 points.setdefault(float(match.group(3)), []).append((float(match.group(2)), float(match.group(4))))
+        color = None
         for vdd, values in sorted(points.items()):
             values = sorted(set(values))
             if len(values) < 3:
                 continue
-            axis.plot([t for t, _ in values], [i for _, i in values], marker="o", label=f"{corner}, {vdd:g} V, code {code}")
+            label = f"{corner}, code {code}" if color is None else None
+            line, = axis.plot([t for t, _ in values], [i for _, i in values], marker="o", color=color, label=label)
+            color = line.get_color()
     axis.axhspan(9.5, 10.5, color="grey", alpha=0.15)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("isrc0 (uA)")
-    axis.set_title("Trimmed at 27 C, schematic, coefficient restored")
-    axis.legend(fontsize=6, ncol=2)
+    axis.set_title("Trimmed at 27 C, 1.62 to 1.98 V, schematic, coefficient restored")
+    axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "trim.png")
 
