@@ -9,8 +9,10 @@ CONFIG := signoff/mikab.toml
 all: netlists
 
 # Python packages the measurements and tests import
+# (a Debian system Python refuses pip without --break-system-packages)
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy \
+	  || $(PYTHON) -m pip install --quiet --disable-pip-version-check --break-system-packages pytest numpy
 
 # coefficient-restored copies of the leaf cells, one folder a corner
 netlists: build/netlists/.done

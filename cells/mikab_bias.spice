@@ -10,4 +10,9 @@ xvi vdda vssa en enb trim4 trim3 trim2 trim1 trim0 vbg nbias vpg vpc mikab_vi
 * output mirrors
 xmirror vdda vssa en enb nbias vpg vng vpc vnc isrc0 isrc1 isnk0 isnk1 mikab_mirror
 
+* wire estimates
+Cw_vbg vbg vssa 30f $ vbg runs from the core to OTA2, about 300 um of metal 1
+Cw_nbias nbias vssa 30f $ nbias feeds both OTAs and the mirror bias, about 300 um
+Cw_enb enb vssa 30f $ enb reaches every block's clamps
+
 .ends mikab_bias

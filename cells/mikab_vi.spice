@@ -4,7 +4,7 @@
 * OTA2
 * The loop factor from vpg to vr is about 10, so OTA2 gets a small Miller capacitor (35 um square,
 * 2.5 pF) behind heavy degeneration, and a 44k nulling resistor that puts the zero near the vpg pole.
-* Crossover is 1.3 to 1.7 MHz with about 90 degrees over the corners.
+* Crossover is 1.1 to 1.9 MHz with about 78 degrees over the corners.
 xota2 vdda vssa en enb vr vbg vpg nbias mikab_ota i2=6 rdeg_l=100 cc_w=35 cc_l=35 rz_l=43 rs_l=4 cs_w=4
 
 * pass device and cascode

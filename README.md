@@ -125,6 +125,9 @@ figure in this file comes from them. The trim bench writes its own copy for each
 of its sweep. Every simulation uses gear integration, because trapezoidal integration rings
 on the current into the 2 pF loads.
 
+Estimated wire capacitance sits on the long nets (vpg and vng 100 fF, vbg, nbias and enb 30 fF,
+pg 20 fF), and every MOS carries its junction areas and perimeters.
+
 The AC, noise and input-range benches do not trust ngspice's operating point of this circuit,
 which can land on a false solution. They bring the circuit up in a transient first, seed every
 node with the state it reached, and check that the outputs are on before they report.
