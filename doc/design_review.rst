@@ -28,7 +28,7 @@ cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
        input pair (gm1 near 2/R), its own Miller capacitor and nulling resistor, and 6 uA in
        its second stage.
      - ``vi_loop`` at three corners
-     - met: 78.9, 78.7 and 78.1 degrees at tt, ss_cold and ff_hot, crossover 1.1 to 1.9 MHz
+     - met: 79.0, 78.7 and 78.2 degrees at tt, ss_cold and ff_hot, crossover 1.1 to 1.9 MHz
    * - DR2
      - The core's loop factor is (gm/I of MP) times dVEB, 0.5 to 1.6, and the Miller zero was
        left out of the margin budget.
@@ -37,7 +37,7 @@ cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
        through MP3 and nbias to OTA1's second-stage sink, found in simulation, is broken by a
        0.5 us low-pass on MP3's gate (see the design failures).
      - ``core_loop`` at three corners
-     - met: 80.7, 83.4 and 79.2 degrees, crossover 1.2 to 2.1 MHz
+     - met: 80.4, 83.1 and 78.9 degrees, crossover 1.2 to 2.1 MHz
    * - DR3
      - At ss_cold vpg must fall 1.15 V and vng rise 0.7 V from the rails, and a release at 5% of
        I0 leaves OTA1 to slew pg, so the wake-up takes 5.6 to 7 us.
@@ -47,7 +47,7 @@ cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
        near 85% of I0 while OTA1 takes over, and mirror units sized for the mismatch budget. The replica kicks on vpg and vng were built and then removed, because
        OTA2 biased by the kicked nbias brought vpg down sooner than either replica.
      - ``wake`` at ss_cold, ``toggle`` with a 0.2 us off time
-     - met: 2.28, 2.86 and 1.30 us; no toggle failure, 0.2 us off times included
+     - met: 2.25, 2.88 and 1.29 us; no toggle failure, 0.2 us off times included
    * - DR4
      - A series ladder centred on code 16 reaches only -22.4% at ff_hot, 4.8 to 8.7% short of
        the row's 10% margin.
@@ -108,14 +108,14 @@ cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
        on-state difference, and the nbias kick and floor give OTA2 nearly its full tail current
        from 1 us after en. Replica-derived kicks on vpg were tried and removed (see DR3).
      - ``wake`` at ss_cold, ``toggle``
-     - met on the schematic: wake-up 2.86 us at ss_cold, of which vpg takes until 2.6 us
+     - met on the schematic: wake-up 2.88 us at ss_cold, with vpg within 2 mV by 2.7 us
 
 Wake-up budget at ss_cold
 -------------------------
 
 The plan budgeted the wake-up at ss_cold with I0 at 0.73 of nominal from a plain deck. With
 the coefficient restored I0 is 0.65 of nominal there, and the measured sequence after en
-rises, from the wake bench's deck with the inner nets saved, is:
+rises, from the wake bench's deck of the sign-off run with the inner nets saved, is:
 
 .. list-table::
    :header-rows: 1
@@ -124,15 +124,18 @@ rises, from the wake bench's deck with the inner nets saved, is:
      - time after en (us)
    * - reference current up, kick starts to pull pg down
      - 0.5
-   * - core settled (pg within 5 mV, vbg within 1 mV)
-     - 1.9 to 2.0
+   * - pg within 5 mV of its final value
+     - 1.9
    * - nbias within 2 mV
-     - 2.3
-   * - vpg within 2 mV
+     - 2.1
+   * - vbg within 1 mV
      - 2.6
+   * - vpg within 2 mV
+     - 2.7
    * - all four outputs within 1%, 2 pF each at mid-rail
-     - 2.86
+     - 2.88
    * - margin against 5 us
      - 2.1
 
-At tt the same events come at 1.6, 1.7, 2.0 and 2.28 us.
+At tt pg, nbias, vbg and vpg are within those bands by 1.6, 1.7, 1.7 and 1.6 us, and the
+outputs by 2.25 us.

@@ -121,7 +121,7 @@ so both OTAs ran on 10 to 25% of their tail current and OTA2 slewed vpg slowly.
 the nbias kick is three times stronger, an nbias floor at about 85% of I0 carries the OTA
 tails while OTA1 takes over, and OTA1's Miller capacitor is 0.45 pF instead of 0.65 pF. A
 stronger pg kick alone made it worse (6.7 us), because it dragged the inner node further.
-The wake-up is now 2.28, 2.86 and 1.30 us at tt, ss_cold and ff_hot.
+The wake-up is now 2.25, 2.88 and 1.29 us at tt, ss_cold and ff_hot.
 
 Replica kicks on vpg and vng
 ----------------------------
@@ -136,7 +136,7 @@ one, and the final vpg follows vbg over Rvi, which differs from I0 by up to a fa
 over the corners.
 
 *Fix.* Removed. OTA2, biased from the kicked nbias, brings vpg within 2 mV of its final
-value 2.6 us after en at ss_cold. The off-state clamps on vpg and vng stay.
+value 2.7 us after en at ss_cold. The off-state clamps on vpg and vng stay.
 
 Mirror mismatch above the plan's budget
 ---------------------------------------

@@ -48,14 +48,14 @@ SPICE order of `mikab_bias`: `vdda vssa en trim4 trim3 trim2 trim1 trim0 isrc0 i
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/mikab.toml` (the `make test` run) on the
-schematic, with the res_xhigh_po coefficient restored and estimated junction areas. No layout has
+Every figure below comes from one `signoff run signoff/mikab.toml`, the one `.ci/run` made in a clean
+clone, on the schematic, with the res_xhigh_po coefficient restored and estimated junction areas. No layout has
 been drawn, and the model is not built yet. Mismatch figures are from 30 fixed-seed samples at tt.
 
 | row (specification) | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | output deviation from 10 uA at code 18, untrimmed | 3% at tt, 20% | 1.05% | 13.5% | 16.5% | wake |
-| wake-up time, all four outputs within 1% | at most 5 us | 2.28 us | 2.86 us | 1.30 us | wake |
+| wake-up time, all four outputs within 1% | at most 5 us | 2.25 us | 2.88 us | 1.29 us | wake |
 | failed starts, 1 us supply ramps (3 starts) | 0 | 0 | 0 | 0 | ramp_fast |
 | failed starts, 1 ms supply ramps (2 starts) | 0 | 0 | 0 | 0 | ramp_slow |
 | failed starts, enable toggling (10 judged starts) | 0 | 0 | 0 | 0 | toggle |
@@ -65,16 +65,17 @@ been drawn, and the model is not built yet. Mismatch figures are from 30 fixed-s
 | untrimmed spread, sigma over mean | at most 0.05 | 0.022 to 0.030 | | | wake |
 | change over supply and output voltage | at most 1% | 0.08% | 0.24% | 0.11% | compliance |
 | OTA input-range margin, smaller of the two OTAs | at least 0 mV | 258 mV | 302 mV | 187 mV | ota_cm |
-| core loop phase margin | at least 50 deg | 80.7 deg | 83.4 deg | 79.2 deg | core_loop |
-| converter loop phase margin | at least 50 deg | 78.9 deg | 78.7 deg | 78.1 deg | vi_loop |
+| core loop phase margin | at least 50 deg | 80.4 deg | 83.1 deg | 78.9 deg | core_loop |
+| converter loop phase margin | at least 50 deg | 79.0 deg | 78.7 deg | 78.2 deg | vi_loop |
 | supply current, outputs excluded | at most 40 uA at tt | 32.2 uA | 22.9 uA | 47.2 uA | wake |
-| off-state current | at most 100 nA | 0.16 nA | 0.05 nA | 0.63 nA | wake |
+| off-state current | at most 100 nA | 0.13 nA | 0.05 nA | 0.62 nA | wake |
 | output current noise, 1 Hz to 100 kHz (reported) | 10 nA stretch | 2.88 nA | | | noise |
 | model against transistors | at most 1% | not built | | | model |
 
-The trim codes found at 27 C are 17, 25 and 8 at tt, ss_cold and ff_hot. The noise figure
+The wake-up misses the 2 us stretch goal at tt and ss_cold, and the trimmed error meets the 3%
+stretch goal. The trim codes found at 27 C are 17, 25 and 8 at tt, ss_cold and ff_hot. The noise figure
 includes the thermal noise of the res_xhigh_po bodies, which ngspice leaves out, added by a
-noise twin across each body (2.79 nA without it).
+noise twin across each body (2.78 nA without it).
 
 ![Wake-up at three corners](doc/wake.png)
 
@@ -92,7 +93,7 @@ Two commands, from the project's root on a machine with the tools below:
 | `make sim` | the main job: the whole circuit at the typical corner (the wake bench) |
 | `make test` | what CI runs: the Python tests, then `signoff run signoff/mikab.toml` whole |
 
-`make test` takes about five minutes on 8 cores. `bash .ci/run` does the same on a fresh
+`make test` takes about five minutes on 8 cores (4 min 14 s for `.ci/run` in a clean clone). `bash .ci/run` does the same on a fresh
 machine and prints the open items first.
 
 The project needs:
