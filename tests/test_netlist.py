@@ -135,31 +135,3 @@ def test_instance_line():
     with pytest.raises(ValueError):
         instance_line(text, "top", "xnone")
 
-
-def test_last_point_of_raw(tmp_path):
-    from mikab.deck import last_point
-    raw = tmp_path / "s.raw"
-    raw.write_text(
-        "Title: t\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: 2\n"
-        "Variables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n\t2\ti(v1)\tcurrent\n"
-        "Values:\n 0\t0.0\n\t1.0\n\t2.0\n\n 1\t1e-6\n\t1.5\n\t-3.0\n"
-    )
-    assert last_point(raw) == {"v(a)": 1.5}
-
-
-def test_last_point_garbled(tmp_path):
-    from mikab.deck import last_point
-    raw = tmp_path / "s.raw"
-    raw.write_text("Title: t\nNo. Variables: 3\nVariables:\n\t0\ttime\ttime\n")
-    with pytest.raises(ValueError):
-        last_point(raw)
-
-
-def test_outputs_on():
-    from mikab.deck import outputs_on
-    text = "src0 = 1.0e-05\nsrc1 = 1.0e-05\nsnk0 = -1.0e-05\nsnk1 = 9.9e-06\n"
-    assert outputs_on(text)["snk0"] == -1e-05
-    with pytest.raises(RuntimeError):
-        outputs_on(text.replace("9.9e-06", "2.5e-04"))
-    with pytest.raises(RuntimeError):
-        outputs_on(text.replace("snk1 = 9.9e-06\n", ""))

@@ -115,7 +115,7 @@ The project needs:
 | `model/` | the trim procedure |
 | `signoff/` | the specification's limits (a copy of the locked file), the configuration and the open items |
 | `tests/` | pytest tests of every measurement and netlist step; `tests/cases/` holds their inputs |
-| `doc/` | the design review table and the design failures met so far |
+| `doc/` | the design review table, the design failures met so far, and the two plots above, which `doc/plots.py` generates from a finished run (it needs matplotlib) |
 
 ## Simulation notes
 
