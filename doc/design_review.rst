@@ -59,7 +59,9 @@ cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
      - R2/R1 = 0.72 was fitted with VEB at a fixed current and one tc1, which leaves a trimmed
        drift of -2.4 and +1.6% at ss_cold.
      - degrades margin
-     - R2/R1 of about 0.23, fitted on the deck with the coefficient restored.
+     - R2/R1 of 0.23 from the plan's refit with I0(T) and the corner's tc1. It was not swept
+       again here; the restored deck confirms it, with the bow about equal at both ends of
+       the range (-0.9 and -0.8% at tt, from 27 C to -20 and 85 C).
      - ``trim`` at every corner; ``tests/test_netlist.py`` checks the restored resistance at
        -20 and 85 C for res low and high
      - met: trimmed error 1.68, 1.11 and 1.22% over -20 to 85 C and 1.62 to 1.98 V; the restoring test passes
