@@ -98,7 +98,7 @@ longer pulls pg back, and the core plus OTA1 has a second stable state. The firs
 start-up, with about 95 devices of detectors, holds and latches, also kept states across
 short off times.
 
-*Fix.* The start-up was cut to 33 devices plus an nbias floor: its kick is a copy of the
+*Fix.* The start-up was cut to 27 devices plus a five-device nbias floor. Its kick is a copy of the
 shortfall of I0 below 0.65 of a reference, so it fades out smoothly and holds no state,
 and a sixth-size copy of I0 turns on a pull-up on pg above about 3 I0, before OTA1's inputs
 leave their range. A bleed of 2.6% of I0 from tb keeps tb under ta while the core is still
