@@ -74,8 +74,13 @@ def judge_starts(data, vdd):
     return results, len(intervals) - len(judged)
 
 
-def starts_figures(data, vdd):
+def starts_figures(data, vdd, expected=None):
+    """Failure count and settled currents; expected is (judged starts, interruptions) the deck drives."""
     results, interrupted = judge_starts(data, vdd)
+    if expected is not None and (len(results), interrupted) != expected:
+        raise ValueError(
+            f"found {len(results)} judged starts and {interrupted} interruptions, the deck drives {expected[0]} and {expected[1]}"
+        )
     lines = [f"starts = {len(results)}", f"interruptions = {interrupted}"]
     for number, (on, ok, settled, time) in enumerate(results, 1):
         shown = "inf" if math.isinf(time) else f"{time * 1e6:.3f}"
@@ -170,9 +175,9 @@ def compliance_figures(data, vdd):
 
 FIGURES = {
     "wake": wake_figures,
-    "ramp_fast": starts_figures,
-    "ramp_slow": starts_figures,
-    "toggle": starts_figures,
+    "ramp_fast": lambda data, vdd: starts_figures(data, vdd, (3, 0)),
+    "ramp_slow": lambda data, vdd: starts_figures(data, vdd, (2, 0)),
+    "toggle": lambda data, vdd: starts_figures(data, vdd, (10, 6)),
     "compliance": compliance_figures,
 }
 

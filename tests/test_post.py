@@ -116,3 +116,14 @@ def test_compliance_needs_reference_step():
     data = compliance_record(0.01)
     with pytest.raises(ValueError):
         compliance_figures(data, 1.7)
+
+
+def test_starts_must_match_the_deck():
+    # a start missed by the edge finder is an error, not one failure fewer
+    pulses = [(2, 3), (3.2, 13.2), (15, 25)]
+    data = record(pulses, [(10, 0.3)] * 3, 30)
+    assert "failures = 0" in starts_figures(data, VDD, (2, 1))
+    with pytest.raises(ValueError):
+        starts_figures(data, VDD, (3, 1))
+    with pytest.raises(ValueError):
+        starts_figures(data, VDD, (2, 0))
