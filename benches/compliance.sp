@@ -1,6 +1,7 @@
 Mikab compliance: outputs stepped from 0.45 V to vdda - 0.45 V at three supplies
 .include cells/mikab_bgr.spice
 .include cells/mikab_bias.spice
+.include benches/temperature.spice
 
 * the first step, at the corner supply with outputs at mid-rail, is the reference
 Vsupply supply 0 pwl(0 0 1u {vdd} 15u {vdd} 16u {vdd} 26u {vdd} 27u {vdd} 37u {vdd} 38u {1.62} 48u {1.62} 49u {1.62}
@@ -24,12 +25,15 @@ Vsense1 isrc1 oset 0
 Vsense2 isnk0 oset 0
 Vsense3 isnk1 oset 0
 
-.save v(supply) v(oset) i(vsense0) i(vsense1) i(vsense2) i(vsense3)
+.save v(supply) v(oset) i(vsense0) i(vsense1) i(vsense2) i(vsense3) v(sim_temp) v(corner_temp)
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 tran 10n 103u 0 50n
+let sim_temp = mean(v(sim_temp))
+let corner_temp = mean(v(corner_temp))
+print sim_temp corner_temp
 let vset = v(supply)
 let oset = v(oset)
 let src0 = i(vsense0)

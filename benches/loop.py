@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from mikab import temperature  # noqa: E402
 from mikab.deck import body, from_signoff, nodesets, outputs_on, run, split_control  # noqa: E402
 from mikab.netlist import break_loop  # noqa: E402
 from mikab.waveform import loop_gain, phase_margin, read_wrdata  # noqa: E402
@@ -29,6 +30,7 @@ def main(argv):
     circuit = "\n".join([f"Mikab loop gain at {net}", header, circuit])
     seeds = nodesets(circuit, folder / "settle")
     stdout = run("\n".join([circuit, *seeds, control, ".end"]), folder, "loop")
+    temperature.check(stdout, cells, temperature.corner_temp())
 
     # the operating point must be the on state
     for name, value in outputs_on(stdout).items():

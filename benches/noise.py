@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from mikab import temperature  # noqa: E402
 from mikab.deck import body, from_signoff, nodesets, outputs_on, run, split_control  # noqa: E402
 from mikab.netlist import add_body_noise, read_card  # noqa: E402
 
@@ -39,8 +40,9 @@ def main():
     noisy, count = add_body_noise(circuit, temp, sheet, read_card(os.environ["PDK_ROOT"]))
     added = run("\n".join([noisy, *seeds, control, ".end"]), folder / "bodies", "noise")
 
-    outputs_on(plain)
-    outputs_on(added)
+    for stdout in (plain, added):
+        outputs_on(stdout)
+        temperature.check(stdout, cells, temperature.corner_temp())
 
     print(f"* {count} res_xhigh_po bodies given their thermal noise by twins")
     print(f"in_rms_na_plain = {total(plain) * 1e9:.4f}")

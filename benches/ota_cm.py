@@ -19,7 +19,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from mikab.deck import body, from_signoff, run, settled  # noqa: E402
+from mikab import temperature  # noqa: E402
+from mikab.deck import PRINT_TEMPERATURE, body, from_signoff, run, settled  # noqa: E402
 from mikab.netlist import instance_line  # noqa: E402
 from mikab.waveform import common_mode_edges  # noqa: E402
 
@@ -66,7 +67,8 @@ def main():
             f"Vac_{name} ac_{name} 0 dc 0 ac 1",
         ]
     levels = np.round(np.arange(0.1, vdd - 0.1 + STEP / 2, STEP), 4)
-    control = [".control", "set num_threads=1"]
+    lines.append(f".include {ROOT / 'benches' / 'temperature.spice'}")
+    control = [".control", "set num_threads=1", "op", *PRINT_TEMPERATURE, "destroy all"]
     for index, level in enumerate(levels):
         for name, *_ in OTAS:
             control.append(f"alter vcm_{name} dc = {level:g}")
@@ -83,6 +85,7 @@ def main():
     control.append(".endc")
     stdout = run("\n".join(["Mikab OTA input range, sweep", header, cells, *lines, *control, ".end"]), folder, "ota_cm")
 
+    temperature.check(stdout, cells, temperature.corner_temp())
     margins = []
     for name, _, _, _, in_net in OTAS:
         gains = re.findall(rf"^gain_{name} (\d+) (\S+) (\S+)$", stdout, re.MULTILINE)

@@ -2,6 +2,7 @@ Mikab repeated enable toggling: ten judged starts of 10 us, six cut-short pulses
 .include cells/mikab_bgr.spice
 .include cells/mikab_bias.spice
 .include benches/fixture.spice
+.include benches/temperature.spice
 
 Vsupply supply 0 pwl(0 0 1u {vdd})
 Rsupply supply vdda 1
@@ -19,12 +20,15 @@ Venable enable 0 pwl(0 0 20u 0 20.01u {vdd} 30u {vdd} 30.01u 0 30.2u 0 30.21u {v
 + 297.2u 0 297.21u {vdd} 307.2u {vdd} 307.21u 0)
 Renable enable en 1k
 
-.save v(en) v(vdda) i(vsense0) i(vsense1) i(vsense2) i(vsense3)
+.save v(en) v(vdda) i(vsense0) i(vsense1) i(vsense2) i(vsense3) v(sim_temp) v(corner_temp)
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 tran 5n 307.5u 0 20n
+let sim_temp = mean(v(sim_temp))
+let corner_temp = mean(v(corner_temp))
+print sim_temp corner_temp
 let en = v(en)
 let vdda = v(vdda)
 let src0 = i(vsense0)

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from mikab import temperature  # noqa: E402
 from mikab.deck import body, from_signoff, run, set_conditions  # noqa: E402
 from mikab.netlist import read_card, restore_tc  # noqa: E402
 from mikab.waveform import read_wrdata, window_mean  # noqa: E402
@@ -26,6 +27,8 @@ OUTPUTS = ("src0", "src1", "snk0", "snk1")
 def main():
     folder, header, cells = from_signoff()
     card = read_card(os.environ["PDK_ROOT"])
+    # the sweep restores its own copies, but what signoff hands over must be the corner's
+    temperature.restored_for(cells, temperature.corner_temp())
 
     def point(code, temp, vdd):
         bits = {f"trim{k}": (code >> k) & 1 for k in range(5)}
@@ -38,7 +41,8 @@ def main():
             ".end",
         ])
         tag = f"code{code}_t{temp:g}_v{vdd:g}"
-        run(deck, folder / tag, "point")
+        stdout = run(deck, folder / tag, "point")
+        temperature.check(stdout, netlist, temp, sweep=True)
         data = read_wrdata(folder / tag / "point.dat")
         stop = data["time"][-1]
         values = {name: window_mean(data["time"], data[name], stop - 1e-6, stop) for name in OUTPUTS}

@@ -2,6 +2,7 @@ Mikab converter loop gain at vpg, start-up released
 .include cells/mikab_bgr.spice
 .include cells/mikab_bias.spice
 .include benches/fixture.spice
+.include benches/temperature.spice
 
 Vsupply supply 0 dc {vdd} pwl(0 0 1u {vdd})
 Rsupply supply vdda 1
@@ -16,6 +17,9 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 op
+let sim_temp = mean(v(sim_temp))
+let corner_temp = mean(v(corner_temp))
+print sim_temp corner_temp
 let src0 = i(vsense0)
 let src1 = i(vsense1)
 let snk0 = -i(vsense2)

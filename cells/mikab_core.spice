@@ -15,14 +15,14 @@ xmn nbias nbias vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.5
 * operation it moves the outputs by about 0.3% at tt, which the trim takes out.
 xbleed tb nbias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ W/L of 1/38 against the nbias diode, 40 nA at tt
 
-* R2a and R2b
-xr2a1 ta ea vssa sky130_fd_pr__res_xhigh_po_0p35 l=2.3 $ two 16.7 kOhm strips in parallel make 8.35 kOhm, 0.23 of R1, at half the mismatch of one strip
-xr2a2 ta ea vssa sky130_fd_pr__res_xhigh_po_0p35 l=2.3 $ as xr2a1
-xr2b1 tb rb vssa sky130_fd_pr__res_xhigh_po_0p35 l=2.3 $ as xr2a1
-xr2b2 tb rb vssa sky130_fd_pr__res_xhigh_po_0p35 l=2.3 $ as xr2a1
-
-* R1
-xr1 rb eb vssa sky130_fd_pr__res_xhigh_po_0p35 l=4.96 $ 36.3 kOhm, I0 = 54.4 mV / R1 = 1.5 uA at tt
+* R2a, R2b and R1 from one unit strip
+* Every resistor is a count of the same strip, so R2/R1 = 1/4 is set by the layout.
+xr2a1 ta ea vssa sky130_fd_pr__res_xhigh_po_0p35 l=2.5 $ unit strip, 18.1 kOhm at tt; two in parallel make R2a = R1/4 at half the mismatch of one strip
+xr2a2 ta ea vssa sky130_fd_pr__res_xhigh_po_0p35 l=2.5 $ as xr2a1
+xr2b1 tb rb vssa sky130_fd_pr__res_xhigh_po_0p35 l=2.5 $ as xr2a1
+xr2b2 tb rb vssa sky130_fd_pr__res_xhigh_po_0p35 l=2.5 $ as xr2a1
+xr1a rb rmid vssa sky130_fd_pr__res_xhigh_po_0p35 l=2.5 $ two units in series make R1 = 36.2 kOhm, I0 = dVEB / R1 = 1.5 uA at tt
+xr1b rmid eb vssa sky130_fd_pr__res_xhigh_po_0p35 l=2.5 $ as xr1a
 
 * Q1
 xq1 vssa vssa ea sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one unit against eight for dVEB = Ut ln 8

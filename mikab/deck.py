@@ -77,6 +77,9 @@ def run(deck, folder, name, timeout=1800):
     return result.stdout
 
 
+# control lines that print the nets of benches/temperature.spice after an analysis
+PRINT_TEMPERATURE = ("let sim_temp = mean(v(sim_temp))", "let corner_temp = mean(v(corner_temp))", "print sim_temp corner_temp")
+
 # nets whose settled transient values seed the operating point of an AC or noise run
 SETTLE_NETS = (
     "xdut.xbgr.pg", "xdut.vbg", "xdut.xbgr.tb", "xdut.nbias", "xdut.enb",
@@ -99,7 +102,7 @@ def settled(circuit, folder, nets=SETTLE_NETS, settle=SETTLE_TIME):
 
     The circuit's supply must be a source with a DC value and a ramp from 0 V at t = 0.
     """
-    control = [".control", "set num_threads=1", f"tran 20n {settle:g} 0 50n"]
+    control = [".control", "set num_threads=1", f"tran 20n {settle:g} 0 50n", *PRINT_TEMPERATURE]
     for index, net in enumerate(nets):
         probe = net if net.startswith(("v(", "i(")) else f"v({net})"
         control.append(f"meas tran settled{index} find {probe} at={settle * 0.99:g}")
@@ -143,7 +146,7 @@ def nodesets(circuit, folder, settle=SETTLE_TIME):
     """
     # only the last 0.5% of the run is kept
     control = [".control", "set num_threads=1", f"tran 20n {settle:g} {settle * 0.995:g} 50n",
-               "set filetype=ascii", "write settle.raw", ".endc"]
+               *PRINT_TEMPERATURE, "set filetype=ascii", "write settle.raw", ".endc"]
     folder = Path(folder)
     run("\n".join([circuit, *control, ".end"]), folder, "settle")
     state = last_point(folder / "settle.raw")

@@ -86,8 +86,19 @@ def restore_tc(text, temp, card):
     """
     out = []
     count = 0
+    opened = None
+    restored = False
     for line in _logical_lines(text):
         tokens = line.split()
+        head = tokens[0].lower() if tokens else ""
+        if MARK.match(line):
+            continue
+        if head == ".subckt":
+            opened, restored = len(out), False
+        elif head == ".ends" and opened is not None:
+            if restored:
+                out.insert(opened + 1, f"{MARK_TEXT} {temp:g} C")
+            opened = None
         if tokens and tokens[0][0] in "xX" and any(t.lower().startswith(XHIGH_BASE) for t in tokens[1:]):
             model_at = next(i for i, t in enumerate(tokens) if t.lower().startswith(XHIGH_BASE))
             if tokens[model_at].lower() == XHIGH_BASE:
@@ -101,9 +112,57 @@ def restore_tc(text, temp, card):
             if not found:
                 raise ValueError(f"res_xhigh_po with no l=: {line}")
             count += 1
+            restored = True
             line = " ".join(tokens)
         out.append(line)
     return "\n".join(out) + "\n", count
+
+
+MARK_TEXT = "* res_xhigh_po restored for"
+MARK = re.compile(r"^\* res_xhigh_po restored for (" + NUMBER + r") C\s*$")
+
+
+def restored_temps(text, plain=()):
+    """Temperature each subcircuit's res_xhigh_po bodies were restored for, by subcircuit name.
+
+    Every subcircuit that holds a res_xhigh_po must carry the mark that restore_tc writes,
+    except those named in plain, which must carry none.
+    """
+    plain = {name.lower() for name in plain}
+    found = {}
+    name = None
+    marks = []
+    resistors = False
+    for line in _logical_lines(text):
+        tokens = line.split()
+        head = tokens[0].lower() if tokens else ""
+        mark = MARK.match(line)
+        if head == ".subckt":
+            if len(tokens) < 2:
+                raise ValueError(f"subcircuit with no name: {line}")
+            name, marks, resistors = tokens[1].lower(), [], False
+            if name in found:
+                raise ValueError(f"subcircuit {name} defined twice")
+        elif mark:
+            if name is None:
+                raise ValueError("restoring mark outside a subcircuit")
+            marks.append(float(mark.group(1)))
+        elif head == ".ends" and name is not None:
+            if name in plain:
+                if marks:
+                    raise ValueError(f"{name} is restored, but was named as plain")
+            elif resistors:
+                if len(marks) != 1:
+                    raise ValueError(f"{name} holds res_xhigh_po and carries {len(marks)} restoring marks")
+                found[name] = marks[0]
+            name = None
+        elif tokens and name is not None and tokens[0][0] in "xX" and any(t.lower().startswith(XHIGH_BASE) for t in tokens[1:]):
+            resistors = True
+    if name is not None:
+        raise ValueError(f"subcircuit {name} has no .ends")
+    if not found and not plain:
+        raise ValueError("no restored res_xhigh_po in the netlist")
+    return found
 
 
 def _walk(text, subckt, instance):

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from mikab import temperature
+from mikab.deck import inline
 from mikab.waveform import judge_start, read_wrdata, settle_time, window_mean
 
 OUTPUTS = ("src0", "src1", "snk0", "snk1")
@@ -189,6 +191,8 @@ def main(argv=None):
     bench = argv[0]
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    cells = folder / "cells.spice"
+    temperature.check((folder / "run.log").read_text(), inline(cells.read_text(), cells.parent), temperature.corner_temp())
     data = read_wrdata(folder / f"{bench}.dat")
     for line in FIGURES[bench](data, vdd):
         print(line)
