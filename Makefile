@@ -1,10 +1,14 @@
-# Mikab: netlists for simulation, the main run at typical, and the checks CI runs
+# Mikab: layout, extraction, netlists for simulation, the main run at typical, and the checks CI runs
 
 PYTHON ?= python3
-LEAVES := $(addprefix cells/mikab_,$(addsuffix .spice,startup core ota vi mirror))
+PYTHON_EXE ?= python3
+LEAVES := $(addprefix cells/mikab_,$(addsuffix .spice,startup core ota mirror))
+CELLS := $(LEAVES) cells/mikab_vi.spice
 CONFIG := signoff/mikab.toml
+LAYOUT := signoff/mikab_bgr.toml
+LIMITS := signoff/mikab.limits.toml
 
-.PHONY: all deps netlists sim test pytest signoff clean
+.PHONY: all deps gds extracted netlists sim test pytest signoff crossings mismatch clean
 
 all: netlists
 
@@ -14,10 +18,21 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy \
 	  || $(PYTHON) -m pip install --quiet --disable-pip-version-check --break-system-packages pytest numpy
 
-# coefficient-restored copies of the leaf cells, one folder a corner
+# drawn reference, from the layout scripts and the cell files they read
+gds: build/gds/mikab_bgr.gds
+build/gds/mikab_bgr.gds: layout/*.py cells/mikab_startup.spice cells/mikab_core.spice cells/mikab_ota.spice
+	$(PYTHON_EXE) layout/mikab_bgr.py
+
+# Magic's flat extraction of the drawn reference
+extracted: build/extracted/mikab_bgr.spice
+build/extracted/mikab_bgr.spice: build/gds/mikab_bgr.gds cells/mikab_bgr.spice $(LAYOUT)
+	signoff extract $(LAYOUT) mikab_bgr
+
+# coefficient-restored copies of the leaf cells and of the extraction, one folder a corner
 netlists: build/netlists/.done
-build/netlists/.done: $(LEAVES) mikab/restore.py mikab/netlist.py signoff/mikab.limits.toml
-	$(PYTHON) -m mikab.restore --limits signoff/mikab.limits.toml --out build/netlists $(LEAVES)
+build/netlists/.done: $(CELLS) build/extracted/mikab_bgr.spice mikab/restore.py mikab/netlist.py $(LIMITS) crossings/mikab_crossings.toml
+	$(PYTHON) -m mikab.restore --limits $(LIMITS) crossings/mikab_crossings.toml --out build/netlists \
+	  $(LEAVES) cells/mikab_vi.spice+cells/mikab_ota.spice build/extracted/mikab_bgr.spice
 	touch $@
 
 # the whole circuit at typical
@@ -28,9 +43,17 @@ pytest: deps netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
+	signoff run $(LAYOUT)
 	signoff run $(CONFIG)
 
 test: pytest signoff
+
+# records outside CI, committed in doc/crossings.rst
+crossings: deps netlists
+	$(PYTHON) -m mikab.records crossings
+
+mismatch: deps netlists
+	$(PYTHON) -m mikab.records mismatch
 
 clean:
 	rm -rf build

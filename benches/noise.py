@@ -31,7 +31,7 @@ def main():
     folder, header, cells = from_signoff()
     temp = float(os.environ["SIGNOFF_TEMP"])
     sheet = SHEET.get(os.environ.get("SIGNOFF_RES", ""), 2000.0)
-    bench = body(ROOT / "benches" / "noise.sp", ROOT)
+    bench = body(ROOT / "benches" / "noise.sp", ROOT, supplied=cells)
 
     circuit, control = split_control(cells + "\n" + bench)
     circuit = "\n".join(["Mikab noise", header, circuit])

@@ -24,9 +24,10 @@ from mikab.deck import PRINT_TEMPERATURE, body, from_signoff, run, settled  # no
 from mikab.netlist import instance_line  # noqa: E402
 from mikab.waveform import common_mode_edges  # noqa: E402
 
-# OTA, parent subcircuit, instance, the net it drives and its operating input net, as the top level sees them
+# OTA, parent subcircuit, instance, the net it drives and its operating input net, as the top level sees them.
+# OTA1 is mikab_ota at its defaults, and the drawn reference's flat extraction has no instance to read.
 OTAS = (
-    ("ota1", "mikab_bgr", "xota1", "xdut.xbgr.pg", "xdut.vbg"),
+    ("ota1", None, None, "xdut.xbgr.pg", "xdut.vbg"),
     ("ota2", "mikab_vi", "xota2", "xdut.vpg", "xdut.vbg"),
 )
 CURRENTS = ("i(vsense0)", "i(vsense1)", "i(vsense2)", "i(vsense3)")
@@ -36,7 +37,7 @@ STEP = 0.01
 def main():
     folder, header, cells = from_signoff()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    bench = body(ROOT / "benches" / "ota_cm.sp", ROOT)
+    bench = body(ROOT / "benches" / "ota_cm.sp", ROOT, supplied=cells)
 
     # operating levels of the working circuit
     nets = sorted({net for ota in OTAS for net in ota[3:]} | {"xdut.nbias"})
@@ -55,7 +56,7 @@ def main():
         f"Vnbias nbias 0 dc {levels_on['xdut.nbias']:.6g}",
     ]
     for name, parent, instance, out_net, _ in OTAS:
-        tokens = instance_line(cells + "\n" + bench, parent, instance)
+        tokens = instance_line(cells + "\n" + bench, parent, instance) if parent else []
         params = " ".join(t for t in tokens if "=" in t)
         lines += [
             f"X{name} vdda 0 en enb inp_{name} inn_{name} out_{name} nbias mikab_ota {params}",

@@ -37,7 +37,7 @@ def main():
             f"Mikab trim point, code {code}, {temp:g} C, {vdd:g} V",
             set_conditions(header, temp, vdd),
             netlist,
-            body(ROOT / "benches" / "trim_point.sp", ROOT, bits),
+            body(ROOT / "benches" / "trim_point.sp", ROOT, bits, supplied=cells),
             ".end",
         ])
         tag = f"code{code}_t{temp:g}_v{vdd:g}"

@@ -35,7 +35,9 @@ cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
      - degrades margin
      - OTA1's capacitor and nulling resistor sized for that factor. A positive path from pg
        through MP3 and nbias to OTA1's second-stage sink, found in simulation, is broken by a
-       0.5 us low-pass on MP3's gate (see the design failures).
+       low-pass inside mikab_ota between nbias and the gate of that sink (250 kOhm of
+       res_xhigh_po and 0.8 pF, about 0.25 us). MP3's gate comes straight from pg, so nbias
+       and every OTA tail follow I0 without lag during the start-up (see the design failures).
      - ``core_loop`` at three corners
      - met: 80.4, 83.1 and 78.9 degrees, crossover 1.2 to 2.1 MHz
    * - DR3

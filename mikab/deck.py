@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from mikab.netlist import subckt_names
+
 INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
 
 
@@ -36,20 +38,31 @@ def set_conditions(header, temp=None, vdd=None):
     return "\n".join(lines)
 
 
-def body(path, root, params=None):
+def body(path, root, params=None, supplied=""):
     """A bench deck without its title, .end and kit lines, includes made absolute, params replaced.
 
     params maps a `.param NAME=...` line's name to its new value; each must be found.
+    supplied is the netlist signoff hands the bench: an include that defines a subcircuit
+    it already defines is left out, as signoff does for a plain deck, because ngspice would
+    keep the first definition and ignore the other without a word.
     """
     lines = Path(path).read_text().splitlines()[1:]
+    have = set(subckt_names(supplied))
     out = []
     found = set()
     for line in lines:
         if line.strip().lower() == ".end":
             continue
         match = INCLUDE.match(line)
-        if match and not Path(match.group(1)).is_absolute():
-            line = f".include {Path(root) / match.group(1)}"
+        if match:
+            target = Path(match.group(1))
+            target = target if target.is_absolute() else Path(root) / target
+            defined = set(subckt_names(target.read_text()))
+            if defined & have:
+                if not defined <= have:
+                    raise ValueError(f"{target} defines {sorted(defined - have)} beside the supplied {sorted(defined & have)}")
+                continue
+            line = f".include {target}"
         out.append(line)
     text = inline("\n".join(out), root)
     for name, value in (params or {}).items():

@@ -165,8 +165,28 @@ def restored_temps(text, plain=()):
     return found
 
 
+def subckt_names(text):
+    """Names of the subcircuits a netlist defines, in order; a name defined twice is an error.
+
+    ngspice keeps the first of two definitions and says nothing, so a copy that a bench
+    edits could be the one that is ignored.
+    """
+    names = []
+    for line in _logical_lines(text):
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".subckt":
+            if len(tokens) < 2:
+                raise ValueError(f"subcircuit with no name: {line}")
+            name = tokens[1].lower()
+            if name in names:
+                raise ValueError(f"subcircuit {name} defined twice")
+            names.append(name)
+    return names
+
+
 def _walk(text, subckt, instance):
     """Logical lines of a netlist, each with a flag that marks the instance inside the subcircuit."""
+    subckt_names(text)
     inside = False
     for line in _logical_lines(text):
         tokens = line.split()
@@ -199,6 +219,115 @@ def break_loop(text, subckt, instance, net, new_net):
     if not done:
         raise ValueError(f"no instance {instance} in subcircuit {subckt}")
     return "\n".join(out) + "\n"
+
+
+def nodes(tokens):
+    """Indices of the node tokens of an element line: every positional token of a subcircuit
+    instance but its last (the subcircuit), two for R, C, L and D, four for M."""
+    head = tokens[0][0].lower()
+    if head == "x":
+        return [i for i, t in enumerate(tokens[1:], 1) if "=" not in t][:-1]
+    count = {"r": 2, "c": 2, "l": 2, "d": 2, "m": 4}.get(head)
+    if count is None:
+        raise ValueError(f"element not understood: {' '.join(tokens)}")
+    return list(range(1, count + 1))
+
+
+def break_touching(text, subckt, net, new_net, prefix):
+    """Copy of a netlist in which every element of a flat subcircuit that sits on net and
+    also touches a net starting with prefix has its net terminal moved to new_net.
+
+    On an extracted netlist this moves the amplifier's output devices, its compensation
+    capacitor and the extracted couplings from its inner nodes, so that the break opens
+    the outer loop and no inner loop crosses it. The names of the moved elements are
+    returned with the copy; finding none is an error.
+    """
+    out = []
+    moved = []
+    inside = False
+    subckt_names(text)
+    for line in _logical_lines(text):
+        tokens = line.split()
+        head = tokens[0].lower() if tokens else ""
+        if head == ".subckt":
+            inside = len(tokens) > 1 and tokens[1].lower() == subckt.lower()
+        elif head == ".ends":
+            inside = False
+        elif inside and tokens and not head.startswith(("*", ".")):
+            tokens = line.split("$", 1)[0].split()
+            found = nodes(tokens)
+            names = [tokens[i] for i in found]
+            if net in names and any(n.startswith(prefix) for n in names):
+                for i in found:
+                    if tokens[i] == net:
+                        tokens[i] = new_net
+                line = " ".join(tokens)
+                moved.append(tokens[0])
+        out.append(line)
+    if not moved:
+        raise ValueError(f"no element of {subckt} on {net} touches a {prefix}* net")
+    return "\n".join(out) + "\n", moved
+
+
+def flatten(text, top, scope_of=None):
+    """A flat copy of subcircuit top: instances of subcircuits defined in text are expanded,
+    inner nets and elements named INSTANCE_NAME (as Magic names them), parameters at the
+    instance's values or the subcircuit's defaults. Elements of other subcircuits (the kit's)
+    stay instances.
+    """
+    from layout.reader import evaluate
+
+    definitions = {}
+    name = None
+    for line in _logical_lines(text):
+        tokens = line.split()
+        head = tokens[0].lower() if tokens else ""
+        if head == ".subckt":
+            name = tokens[1].lower()
+            ports = [t for t in tokens[2:] if "=" not in t]
+            defaults = dict(t.lower().split("=", 1) for t in tokens[2:] if "=" in t)
+            definitions[name] = (ports, defaults, [])
+        elif head == ".ends":
+            name = None
+        elif name is not None and tokens and not head.startswith(("*", ".")):
+            definitions[name][2].append(line.split("$", 1)[0].split())
+    if top.lower() not in definitions:
+        raise ValueError(f"no subcircuit {top}")
+
+    def expand(cell, mapping, prefix, scope):
+        ports, _, body = definitions[cell]
+        lines = []
+        for tokens in body:
+            positions = nodes(tokens)
+            model = tokens[positions[-1] + 1].lower() if tokens[0][0] in "xX" else None
+            rename = lambda n: mapping.get(n, prefix + n)
+            if model in definitions:
+                child_ports, child_defaults, _ = definitions[model]
+                given = dict(t.lower().split("=", 1) for t in tokens if "=" in t)
+                child_scope = {}
+                for key, value in {**child_defaults, **given}.items():
+                    child_scope[key] = evaluate(value, {**scope, **child_scope} if key in given else child_scope)
+                child_map = {port: rename(tokens[i]) for port, i in zip(child_ports, positions)}
+                lines += expand(model, child_map, prefix + tokens[0].lower() + "_", child_scope)
+                continue
+            copy = list(tokens)
+            if prefix:
+                copy[0] = prefix + copy[0] if copy[0][0] in "xX" else copy[0][0] + prefix + copy[0]
+            for i in positions:
+                copy[i] = rename(copy[i])
+            for i, token in enumerate(copy):
+                if "=" in token and "{" in token:
+                    key, value = token.split("=", 1)
+                    copy[i] = f"{key}={evaluate(value, scope):g}"
+            lines.append(" ".join(copy))
+        return lines
+
+    ports, defaults, _ = definitions[top.lower()]
+    scope = {}
+    for key, value in defaults.items():
+        scope[key] = evaluate(value, scope)
+    body = expand(top.lower(), {p: p for p in ports}, "", scope)
+    return "\n".join([f".subckt {top} {' '.join(ports)}", *body, f".ends {top}"]) + "\n"
 
 
 def instance_line(text, subckt, instance):

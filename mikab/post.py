@@ -61,6 +61,19 @@ def currents(data):
     return {name: data[name] for name in OUTPUTS}
 
 
+def peak_pct(t, currents, start, stop, settled):
+    """Largest output current from start to stop, as a percentage of that output's settled value."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"no samples from {start:g} to {stop:g}")
+    worst = 0.0
+    for name, current in currents.items():
+        if settled[name] == 0:
+            raise ValueError(f"{name} settles at zero")
+        worst = max(worst, float(np.max(np.abs(current[inside]))) / abs(settled[name]))
+    return 100 * worst
+
+
 def judge_starts(data, vdd):
     """Judged starts: every up interval at least 10 us long, judged on its last 0.5 us."""
     t = data["time"]
@@ -69,10 +82,14 @@ def judge_starts(data, vdd):
     if not judged:
         raise ValueError("no start stays up for 10 us")
     results = []
+    # each start's peak is taken from the end of the judged start before it, so that it holds
+    # the supply ramp or the cut-short pulses that lead up to it
+    since = t[0]
     for on, off in judged:
         stop = min(off, t[-1]) if off >= t[-1] else off - GUARD
         ok, settled, time = judge_start(t, currents(data), on, stop, FAIL_LOW, FAIL_HIGH, BAND, DEADLINE)
-        results.append((on, ok, settled, time))
+        results.append((on, ok, settled, time, peak_pct(t, currents(data), since, stop, settled)))
+        since = stop
     return results, len(intervals) - len(judged)
 
 
@@ -84,7 +101,7 @@ def starts_figures(data, vdd, expected=None):
             f"found {len(results)} judged starts and {interrupted} interruptions, the deck drives {expected[0]} and {expected[1]}"
         )
     lines = [f"starts = {len(results)}", f"interruptions = {interrupted}"]
-    for number, (on, ok, settled, time) in enumerate(results, 1):
+    for number, (on, ok, settled, time, peak) in enumerate(results, 1):
         shown = "inf" if math.isinf(time) else f"{time * 1e6:.3f}"
         lines.append(
             f"* start {number} at {on * 1e6:.2f} us: {'ok' if ok else 'FAILED'}, settles in {shown} us, "
@@ -92,7 +109,9 @@ def starts_figures(data, vdd, expected=None):
         )
         for name, value in settled.items():
             lines.append(f"start{number}_{name}_ua = {value * 1e6:.5f}")
-    lines.append(f"failures = {sum(not ok for _, ok, _, _ in results)}")
+        lines.append(f"start{number}_peak_pct = {peak:.2f}")
+    lines.append(f"peak_pct = {max(result[4] for result in results):.2f}")
+    lines.append(f"failures = {sum(not result[1] for result in results)}")
     return lines
 
 
@@ -116,6 +135,7 @@ def wake_figures(data, vdd):
     deviation = max(abs(value - TARGET) / TARGET for value in settled.values())
     lines.append(f"i_dev_pct = {deviation * 100:.4f}")
 
+    lines.append(f"peak_pct = {peak_pct(t, currents(data), on, off, settled):.2f}")
     worst = max(times.values())
     for name in OUTPUTS:
         shown = "never" if math.isinf(times[name]) else f"{times[name] * 1e6:.4f} us"

@@ -63,3 +63,20 @@ def test_outputs_on():
         outputs_on(text.replace("9.9e-06", "2.5e-04"))
     with pytest.raises(RuntimeError):
         outputs_on(text.replace("snk1 = 9.9e-06\n", ""))
+
+
+def test_body_skips_an_include_the_netlist_supplies(tmp_path):
+    (tmp_path / "ref.spice").write_text(".subckt ref a b\nR1 a b 1k\n.ends ref\n")
+    (tmp_path / "top.spice").write_text(".subckt top a\nx1 a 0 ref\n.ends top\n")
+    (tmp_path / "deck.sp").write_text("title\n.include ref.spice\n.include top.spice\n.end\n")
+    supplied = ".subckt ref a b\nR9 a b 2k\n.ends ref\n"
+    text = body(tmp_path / "deck.sp", tmp_path, supplied=supplied)
+    assert "R1 a b 1k" not in text and ".subckt top a" in text
+    assert "R1 a b 1k" in body(tmp_path / "deck.sp", tmp_path)
+
+
+def test_body_refuses_a_partly_supplied_include(tmp_path):
+    (tmp_path / "two.spice").write_text(".subckt ref a b\n.ends ref\n.subckt other a\n.ends other\n")
+    (tmp_path / "deck.sp").write_text("title\n.include two.spice\n.end\n")
+    with pytest.raises(ValueError):
+        body(tmp_path / "deck.sp", tmp_path, supplied=".subckt ref a b\n.ends ref\n")

@@ -135,3 +135,16 @@ def test_instance_line():
     with pytest.raises(ValueError):
         instance_line(text, "top", "xnone")
 
+
+
+def test_subcircuit_defined_twice_is_refused():
+    from mikab.netlist import instance_line, subckt_names
+
+    twice = CELL + CELL
+    assert subckt_names(CELL) == ["cell"]
+    with pytest.raises(ValueError):
+        subckt_names(twice)
+    with pytest.raises(ValueError):
+        break_loop(twice, "cell", "xm1", "m", "m_loop")
+    with pytest.raises(ValueError):
+        instance_line(twice, "cell", "xm1")

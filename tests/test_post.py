@@ -45,7 +45,7 @@ def test_starts_count_failures():
     data = record(pulses, responses, 60)
     results, interrupted = judge_starts(data, VDD)
     assert interrupted == 1
-    assert [ok for _, ok, _, _ in results] == [True, False, False, True]
+    assert [result[1] for result in results] == [True, False, False, True]
     lines = starts_figures(data, VDD)
     assert "failures = 2" in lines
     assert "starts = 4" in lines
@@ -127,3 +127,31 @@ def test_starts_must_match_the_deck():
         starts_figures(data, VDD, (3, 1))
     with pytest.raises(ValueError):
         starts_figures(data, VDD, (2, 0))
+
+
+def test_peak_of_each_start_known_spike():
+    # a 25 uA spike 1 us before the second judged start belongs to that start, and only to it
+    data = record([(5, 15), (20, 30)], [(10, 0.3), (10, 0.3)], 35)
+    t = data["time"]
+    data["snk1"] = np.where((t > 18.5e-6) & (t < 18.7e-6), 25e-6, data["snk1"])
+    lines = starts_figures(data, VDD)
+    assert "start1_peak_pct = 100.00" in lines
+    assert "start2_peak_pct = 250.00" in lines
+    assert "peak_pct = 250.00" in lines
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_peak_worst_in_either_order(first):
+    data = record([(5, 15), (20, 30)], [(10, 0.3), (10, 0.3)], 35)
+    t = data["time"]
+    spike = (t > 6e-6) & (t < 6.2e-6) if first else (t > 21e-6) & (t < 21.2e-6)
+    data["src0"] = np.where(spike, 13e-6, data["src0"])
+    assert "peak_pct = 130.00" in starts_figures(data, VDD)
+
+
+def test_wake_overshoot_is_peak():
+    data = record([(20, 45)], [(10, 0.4)], 45.5)
+    t = data["time"]
+    data["src1"] = np.where((t > 21e-6) & (t < 21.5e-6), 11.1e-6, data["src1"])
+    figures = dict(line.split(" = ") for line in wake_figures(data, VDD) if not line.startswith("*"))
+    assert float(figures["peak_pct"]) == pytest.approx(111.0, abs=0.01)

@@ -1,0 +1,23 @@
+* typical corner as the sign-off header gives it: kit models, 1.8 V, 27 C
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include KIT/libs.tech/combined/continuous/parameters_fet_tt.spice
+.include KIT/libs.tech/combined/continuous/parameters_res_nom.spice
+.include KIT/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include KIT/libs.tech/combined/continuous/models_global.spice
+.include KIT/libs.tech/combined/continuous/models_fet.spice
+.include KIT/libs.tech/combined/continuous/models_bjt.spice
+.include KIT/libs.tech/combined/continuous/models_diodes.spice
+.include KIT/libs.tech/combined/continuous/models_resistors.spice
+.include KIT/libs.tech/combined/continuous/models_capacitors.spice
+.include KIT/libs.tech/combined/corners/tt.spice
+.include KIT/libs.tech/combined/corners/tt/specialized_cells.spice
+.include KIT/libs.tech/combined/rescap/res_typical__cap_typical.spice
+.include KIT/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
+.option seed=1 method=gear
+.temp 27
+.param vdd=1.8
+.param corner_temp=27
