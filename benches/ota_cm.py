@@ -2,10 +2,11 @@
 
 The whole circuit is first brought up in a transient, which gives each OTA's
 operating input level, the level its output drives (pg or vpg) and nbias. A copy
-of each OTA instance (same parameters) is then biased from that nbias, and a 1 GH
-feedback holds its output at the driven level for any input level, while a 1 V AC
-signal through 1 F on the inverting input gives the open-loop gain at 10 Hz and at
-100 kHz. An edge is where either gain falls 3 dB below its value at the operating
+of each OTA (OTA1 at mikab_ota's defaults, OTA2 with its instance's parameters) is then
+biased from that nbias, and a 1 MH feedback holds its output at the driven level for any
+input level, while a 1 V AC signal through 1 mF on the inverting input gives the open-loop
+gain at 10 Hz and at 100 kHz. A 1 GH and 1 F pair put twenty decades into the matrix, and
+OTA2's 100 kHz gain then jumped between 0 and 50 dB from one level to the next. An edge is where either gain falls 3 dB below its value at the operating
 level, or where the output can no longer be held within 50 mV.
 """
 
@@ -63,8 +64,8 @@ def main():
             f"Vtarget_{name} target_{name} 0 dc {levels_on[out_net]:.6g}",
             f"Vcm_{name} inp_{name} 0 dc 0.7",
             f"Bfb_{name} fb_{name} 0 v=v(out_{name})+v(inp_{name})-v(target_{name})",
-            f"Lfb_{name} fb_{name} inn_{name} 1G",
-            f"Cac_{name} inn_{name} ac_{name} 1",
+            f"Lfb_{name} fb_{name} inn_{name} 1Meg",
+            f"Cac_{name} inn_{name} ac_{name} 1m",
             f"Vac_{name} ac_{name} 0 dc 0 ac 1",
         ]
     levels = np.round(np.arange(0.1, vdd - 0.1 + STEP / 2, STEP), 4)

@@ -1,5 +1,5 @@
 * Mikab two-stage Miller OTA, used as OTA1 (core loop) and OTA2 (converter loop)
-* Defaults are OTA1's. OTA2 is placed with i2=6 rdeg_l=100 cc_w=35 cc_l=35 rz_l=43 rs_l=4 cs_w=4.
+* Defaults are OTA1's. OTA2 is placed with i2=9 rdeg_l=100 cc_w=35 cc_l=35 rz_l=43 rs_l=4 cs_w=4.
 .subckt mikab_ota vdda vssa en enb inp inn out nbias i2=3 rdeg_l=10 cc_w=15 cc_l=15 rz_l=72 rs_l=34 cs_w=20
 
 * split tail, 1 uA a side

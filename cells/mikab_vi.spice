@@ -4,8 +4,10 @@
 * OTA2
 * The loop factor from vpg to vr is about 10, so OTA2 gets a small Miller capacitor (35 um square,
 * 2.5 pF) behind heavy degeneration, and a 44k nulling resistor that puts the zero near the vpg pole.
-* Crossover is 1.1 to 1.9 MHz with about 78 degrees over the corners.
-xota2 vdda vssa en enb vr vbg vpg nbias mikab_ota i2=6 rdeg_l=100 cc_w=35 cc_l=35 rz_l=43 rs_l=4 cs_w=4
+* Crossover is 1.25 to 2.0 MHz with about 93 degrees over the corners.
+* The second stage runs 9 uA, not 6, because at 6 its sink left vpg slewing at about 0.3 V/us
+* after a restart, and vpg overshot its level by 15 mV (outputs at 119% of I0).
+xota2 vdda vssa en enb vr vbg vpg nbias mikab_ota i2=9 rdeg_l=100 cc_w=35 cc_l=35 rz_l=43 rs_l=4 cs_w=4
 
 * pass device and cascode
 xmpv pass vpg vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one mirror unit, master of the bank

@@ -5,10 +5,13 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
 specification and the plan. They worked concrete cases through it by reading and
 calculation, and each fault they could show is a row below (DR1 to DR9). A second reading
 of the plan and the specification raised two more cases (R1 and R2). Every row names the
-bench or test that covers it and its result as now measured. All results are from the
-schematic with the res_xhigh_po coefficient restored, run by ``signoff run
+bench or test that covers it and its result as measured when the rows were closed, on the
+schematic with the res_xhigh_po coefficient restored, by ``signoff run
 signoff/mikab.toml`` at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and
-cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
+cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The same benches now run on the
+drawn reference, and the figures of that run are in the README. The layout plan had a
+review of its own (DR10 to DR14, below), and a reading of the first landing's waveforms
+asked for three repairs (W1 to W3).
 
 .. list-table::
    :header-rows: 1
@@ -143,3 +146,100 @@ rises, from the wake bench's deck of the sign-off run with the inner nets saved,
 
 At tt pg, nbias, vbg and vpg are within those bands by 1.6, 1.7, 1.7 and 1.6 us, and the
 outputs by 2.25 us.
+
+Layout of mikab_bgr
+-------------------
+
+The layout plan and its work order were reviewed by one reviewer who had the specification,
+the plan, the kit notes, the sign-off rules and the landed cells and benches, and who hunted
+faults between the drawn block, its extraction and the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - DR10
+     - A restored extraction given as the cell's ``extracted`` is refused, because signoff holds
+       each resistor's W and L to the layout's within 1%. Falling back to Magic's plain
+       extraction leaves I0 12% high at ss_cold and 13% low at ff_hot.
+     - blocks rows 1, 2 and 6 on the extraction
+     - ``make netlists`` restores ``build/extracted/mikab_bgr.spice`` once per corner, and
+       ``signoff/mikab.toml`` names that copy with the cell's ``netlist`` key.
+       ``signoff/mikab_bgr.toml`` keeps DRC, LVS and one row of its own on Magic's extraction.
+     - ``tests/test_extraction.py`` (the copy equals the extraction but for the res_xhigh_po
+       lengths, at every corner); every bench of the models configuration
+   * - DR11
+     - A fault patched into a cell of the drawn block stops reaching the simulation once the
+       extraction is simulated.
+     - blocks the planted circuit faults
+     - The layout scripts read every device size from the cell files (``layout/reader.py``),
+       and the start-up fault's ``build`` is ``make netlists``, which redraws, extracts and
+       restores.
+     - the fault ``kick_reference_width`` in ``signoff/mikab.toml``
+   * - DR12
+     - On the flat extraction a break that moves only the devices driven from OTA1's inner
+       nodes leaves the Miller capacitor and the couplings on pg, and measures the Miller loop.
+     - blocks row 6 after extraction
+     - ``benches/loop.py --touching xota1_ pg`` moves the pg terminal of every element that
+       also touches an ``xota1_*`` net.
+     - ``tests/test_loop_break.py``: on the flattened schematic the rule moves exactly
+       ``xota1_xdrv``, ``xota1_xsink`` and ``xota1_xcc``, and its margin agrees with the
+       instance break within one degree
+   * - DR13
+     - Command benches inlined ``cells/mikab_bgr.spice`` while signoff's netlist already
+       defined mikab_bgr. ngspice keeps the first definition without a word.
+     - blocks core_loop, ota_common_mode and the analog row
+     - ``mikab.deck.body`` leaves out an include whose subcircuits signoff supplies, every
+       netlist helper refuses a subcircuit defined twice, ``ota_cm`` takes OTA1 at mikab_ota's
+       defaults, and the analog row's bench adds the restored schematics of mikab_vi (with
+       OTA2) and mikab_mirror.
+     - ``tests/test_deck.py``, ``tests/test_netlist.py``; core_loop and ota_cm at three corners
+   * - DR14
+     - A temperature moved inside a corner keeps the resistors restored for the corner's
+       temperature, so ss at 85 C run as ss_cold would read the outputs about 24% low.
+     - degrades the crossing record
+     - Every corner carries ``corner_temp``. The restoring step marks each subcircuit with the
+       temperature it was restored for, every deck prints the simulated temperature and
+       ``corner_temp``, and every bench fails unless the three agree. The crossings are corners
+       of their own in ``crossings/mikab_crossings.toml``.
+     - ``tests/test_temperature.py``; ``signoff sim signoff/mikab.toml wake --corner tt
+       --at temp=85`` fails with "simulated at 85 C, but corner_temp is [27.0]"
+
+Repairs after the first landing
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - W1
+     - The outputs overshoot on a cold wake (11% at tt), rise in humps after a short low
+       pulse on en (40 to 70%), and spike to 2.6 to 4.4 times their value when the supply
+       comes back after 5 or 50 us at 0 V.
+     - degrades the host's bias on every burst
+     - See the design failures (start-up overshoot).
+     - ``peak_pct`` of wake, toggle and ramp_fast, rows of the project's own in
+       ``signoff/mikab.toml``
+   * - W2
+     - The table said that the low-pass of DR2 sat on MP3's gate; mikab_ota puts it ahead of
+       OTA1's second-stage sink.
+     - wrong record
+     - DR2 reworded.
+     - this table
+   * - W3
+     - The wake bench's 20 ns step moved the wake-up time by about 1% against a finer step.
+     - a figure off by more than its resolution
+     - ``trtol=0.05`` in the wake bench. At ff_hot, halving the 20 ns step moves the wake-up
+       time from 1.1912 to 1.1921 us (0.08%), and a 0.625 ns step gives 1.1928 us. With
+       the default ``trtol`` a 20 ns step read 1.06 us.
+     - ``benches/wake.sp``
