@@ -153,3 +153,69 @@ degenerated input pair also has about 6 to 8 mV of offset sigma.
 spread, and the trim range keeps 10.2% beyond the process spread at ff_hot, about three
 sigma of the sinks. Larger units or a multi-unit MPV would cost gate capacitance on vpg and
 wake-up time.
+
+Output spikes after a supply dip and on every turn-off
+------------------------------------------------------
+
+*Seen.* With the new ``peak_pct`` figures, the outputs of the schematic reached 2.6 to 3.5
+times their settled value when the supply came back after 5 or 50 us at 0 V (ramp_fast,
+258% at tt and 352% at ss_cold), and every start of the toggle bench read 142 to 193%.
+
+*Cause.* Three effects. With en tied to vdda, enb stays low while the supply collapses, so no
+off-state clamp fires, and nbias, vng, vnc and vbg keep 0.34 to 0.52 V through the dip while
+pg, vpg and vpc fall to 0 V. On the supply's return OTA2, already biased, sees vbg against
+vr = 0 and pulls vpg 76 mV below its level, with the cascodes open. In the toggle bench most
+of the figure was the turn-off, not the restart: the vpg clamp lifted vpg at 0.3 V/ns while
+the cascodes still conducted, and the edge coupled through the mirror units into the outputs
+for about 2 ns. The humped restart after a short low pulse peaked at 110 to 119%, because
+OTA2's vr side sat below its input range and only about 0.8 uA charged its Miller capacitor.
+
+*Fix.* A supply-rise reset in the start-up: 0.8 pF from vdda to a 1 MOhm res_xhigh_po makes a
+pulse on a fast rise, and enb becomes NAND(en, ready), so every clamp resets the block until
+0.14 to 0.77 us after the top of a 1 us ramp. The vpc clamp is a short-channel W=2 device, so
+the cascodes close before vpg moves, and OTA2's second stage runs 9 uA instead of 6. The worst
+peak fell to 113 to 118% on the schematic, and on the extraction it is in the README. The cost
+is 3.7 uA of supply current at tt and the settling after a fast ramp at ss_cold (3.2 to 4.3 us
+on the schematic). A 10 us ramp, which the reset does not catch, still peaks at 138%.
+Clamping both OTA inputs on enb brought the toggle peaks to 117% but let ramp_fast at ss_cold
+run away, and a weak vpg clamp removed the turn-off spike but did not reset vpg in a 0.2 us
+off time (212%). Both were dropped.
+
+OTA input range read from numerical noise
+-----------------------------------------
+
+*Seen.* With OTA2's second stage at 9 uA, the ota_cm bench gave OTA2 a range of 23 mV about
+its operating level at ff_hot (margin 6.1 mV), where the same OTA had read 310 mV.
+
+*Cause.* A measurement failure. The test copy's feedback was a 1 GH inductor with the AC
+signal through 1 F, which put twenty decades of admittance into one matrix. The 100 kHz gain
+then jumped between 0 and 53 dB from one input level to the next, and the 3 dB rule found an
+edge at the first jump.
+
+*Fix.* 1 MH and 1 mF. The 100 kHz gain of OTA2 now falls smoothly with the input level
+(11.4 to 9.2 dB from 0.54 to 0.58 V at ff_hot), and the margin reads 310 mV again.
+
+Wake-up time moved by the time step
+-----------------------------------
+
+*Seen.* At ff_hot the wake bench read 1.06 us with its 20 ns step, 1.14 us at 5 ns and 1.19 us
+at 1.25 ns.
+
+*Cause.* The wake-up time is read where a small ringing tail crosses the 1% band, and the
+default truncation error let gear integration step over most of that tail.
+
+*Fix.* ``option trtol=0.05`` in the wake bench. With it, halving the 20 ns step moves the
+figure by 0.08%, and it lies 0.13% from a 0.625 ns run.
+
+OTA2 left out of the plain decks
+--------------------------------
+
+*Seen.* Once mikab_bgr was a listed cell, the wake bench stopped with "unknown subckt" for
+OTA2 inside mikab_vi.
+
+*Cause.* signoff supplies the netlists of the cells that a deck's own text names. mikab_ota
+had been named only by the hand-written mikab_bgr, which the deck no longer includes.
+
+*Fix.* OTA2's restored copy is written into mikab_vi's (``make netlists``), and mikab_ota is
+no longer a listed cell. The schematic keys of mikab_bgr and mikab_vi list the files that
+define their subcircuits, because signoff checks that a schematic is complete.

@@ -7,13 +7,16 @@ between bursts, so its main figure is the wake-up time: all four outputs must be
 of their settled value 5 us after `en` rises. The enable-gated start-up that makes this
 safe is the heart of the design.
 
-Everything here is hand-written SPICE at the transistor level, simulated in ngspice with
-the kit's models. The bandgap core has not been drawn yet.
+Every block is hand-written SPICE at the transistor level, simulated in ngspice with the
+kit's models. The reference (start-up, core and OTA1, `mikab_bgr`) is drawn by klayout.db
+scripts in `layout/`, checked for DRC and LVS, and every bench simulates its extraction. The
+converter and the mirror bank are simulated as schematics.
 
 ## Block diagram
 
 ```
- en ──► mikab_startup ── kick on pg and nbias (fades out as I0 comes up), off-state clamps ──┐
+ en ──► mikab_startup ── kick on pg and nbias (fades out as I0 comes up), supply-rise reset,
+                         off-state clamps ──────────────────────────────────────────────────┐
                                                                                              │
  mikab_bgr   MP1 MP2 MP3 (gate pg) ◄──────────────────────────────────────────────────────────┘
               │    │    └─► nbias (OTA tails)          OTA1 (mikab_ota): tb, ta ─► pg
@@ -90,45 +93,64 @@ Two commands, from the project's root on a machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make sim` | the main job: the whole circuit at the typical corner (the wake bench) |
-| `make test` | what CI runs: the Python tests, then `signoff run signoff/mikab.toml` whole |
+| `make sim` | the main job: the whole circuit at the typical corner (the wake bench), with the reference drawn, extracted and restored first |
+| `make test` | what CI runs: the Python tests, then `signoff run` whole on `signoff/mikab_bgr.toml` and `signoff/mikab.toml` |
 
-`make test` takes about five minutes on 8 cores (4 min 14 s for `.ci/run` in a clean clone). `bash .ci/run` does the same on a fresh
-machine and prints the open items first.
+`bash .ci/run` does the same on a fresh machine and prints the open items first. Two records
+too long for CI are make targets whose results are committed in `doc/crossings.rst`:
+`make crossings` (each block's shortest bench at the crossings of process, supply and
+temperature) and `make mismatch` (100 samples).
 
 The project needs:
 
-- ngspice 45 and the SKY130 kit under `$PDK_ROOT/sky130A`;
-- Python 3.11 with NumPy and pytest (`make` installs the two packages);
-- `signoff`, the project's sign-off command. It runs every bench at every corner and the
-  mismatch sets, and holds each figure to the specification's limits. Its last line is the
-  verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-  failed is on the list of open items in `signoff/pending`.
+- ngspice 45, Magic, Netgen and KLayout, and the SKY130 kit under `$PDK_ROOT/sky130A`;
+- a Python with `klayout.db` for the layout scripts, named by `$PYTHON_EXE` (`.ci/run` takes the
+  tools' own, or installs klayout from PyPI);
+- Python 3.11 with NumPy and pytest (`make` installs the two packages); `doc/plots.py` also
+  needs matplotlib;
+- `signoff`, the project's sign-off command. It runs DRC, LVS and extraction of the drawn
+  block, every bench at every corner and the mismatch sets, and holds each figure to the
+  specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed
+  off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in
+  `signoff/pending`.
 
 ## Layout of the project
 
 | path | contents |
 |---|---|
 | `cells/` | one hand-written subcircuit a block: mikab_startup, mikab_core, mikab_ota, mikab_bgr, mikab_vi, mikab_mirror, mikab_bias |
+| `layout/` | the klayout.db scripts of the drawn reference: one a block, `mikab_bgr.py` placing and wiring the three, `devices.py` with the device primitives and `reader.py`, which reads every device size from the cell files |
 | `benches/` | ngspice decks, one a bench, and the command benches (trim, loop gain, input range, noise) that assemble their own decks |
-| `mikab/` | coefficient-restored netlists, deck assembly and the waveform measurements |
+| `mikab/` | coefficient-restored netlists, the temperature check, deck assembly, the waveform measurements and the records outside CI |
 | `model/` | the trim procedure |
-| `signoff/` | the specification's limits (a copy of the locked file), the configuration and the open items |
-| `tests/` | pytest tests of every measurement and netlist step; `tests/cases/` holds their inputs |
-| `doc/` | the design review table, the design failures met so far, and the two plots above, which `doc/plots.py` generates from a finished run (it needs matplotlib) |
+| `signoff/` | the specification's limits (a copy of the locked file), the two configurations and the open items |
+| `crossings/` | the corners of the crossing record, a configuration that CI does not run |
+| `tests/` | pytest tests of every measurement and netlist step; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
+| `doc/` | the design review table, the design failures, the crossing and mismatch records, and the plots in this file, which `doc/plots.py` (from a finished run) and `doc/layout_plot.py` (from the GDS) generate |
 
 ## Simulation notes
 
 ngspice drops the temperature coefficient of res_xhigh_po, so `make netlists` writes a copy of
-every leaf cell, one a corner, in which each resistor body carries the card's tc1 and tc2 at
-that corner's temperature and sheet resistance. Every bench simulates these copies, and every
-figure in this file comes from them. The trim bench writes its own copy for each temperature
-of its sweep. Every simulation uses gear integration, because trapezoidal integration rings
-on the current into the 2 pF loads.
+every leaf cell and of the extraction, one a corner, in which each resistor body carries the
+card's tc1 and tc2 at that corner's temperature and sheet resistance. Every bench simulates
+these copies, and every figure in this file comes from them. The trim bench writes its own
+copy for each temperature of its sweep. Each copy marks the temperature it was restored for,
+every deck prints the temperature it simulates and the corner's `corner_temp`, and every bench
+fails unless the three agree, so a temperature moved with `--at` cannot reuse resistors
+restored for another. Every simulation uses gear integration, because trapezoidal
+integration rings on the current into the 2 pF loads.
 
-Estimated wire capacitance sits on the long nets (vpg and vng 100 fF, vbg, nbias and enb 30 fF,
-pg 20 fF), and every MOS carries its junction areas and perimeters.
+The drawn reference carries the wire capacitance that Magic extracts. The schematics of the
+converter and the mirror bank carry estimated wire capacitance on their long nets (vpg and vng
+100 fF, vbg, nbias and enb 30 fF), and every MOS carries its junction areas and perimeters.
+
+The extraction is flat, so the core loop is opened by connectivity: the pg terminal of every
+element that also touches one of OTA1's inner nets (`xota1_*`) moves to the driver side. On a
+flattened schematic that rule moves exactly OTA1's driver, sink and Miller capacitor, and its
+margin agrees with the instance break within one degree (`tests/test_loop_break.py`).
 
 The AC, noise and input-range benches do not trust ngspice's operating point of this circuit,
 which can land on a false solution. They bring the circuit up in a transient first, seed every
 node with the state it reached, and check that the outputs are on before they report.
+
+Mikab has no clocked logic, so it has no RTL, logic bench or OpenROAD flow.
