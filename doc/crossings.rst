@@ -52,13 +52,24 @@ printed there too, but the crossings are not held to them.
 Crossings
 ---------
 
+At every crossing the block starts with no failure in ramp_fast and toggle, wakes in at most
+2.7 us, keeps its OTAs inside their input range (52.8 mV of margin at ss_hot is the least) and
+its compliance within 1%. The core loop has the least margin at ff_cold, 53.6 degrees against
+the 50 that the specification asks, and the converter loop keeps 82 degrees or more. The
+toggle bench's figure line is cut short by signoff's printout, so its failure count is read
+from the row lines (startup_toggle). The locked row for the function at typical is printed as missed at
+every crossing, as it must be, because the untrimmed current moves by 12 to 19% there. One
+row of the project's own is missed: at sf an output peaks at 290% of its value after a 1 us
+supply ramp, against the 150% that the project holds. It is listed in the open items and not
+mended yet.
+
 .. include:: records/crossings.rst
 
 Mismatch, 100 samples
 ---------------------
 
-``signoff sim --samples`` runs the mismatch set at any corner that ``--corner`` names, so the
-wake bench was run with 100 samples at ss_cold and ff_hot as well as toggle and ramp_fast at
-tt.
+``make mismatch`` asks ``signoff sim --samples 100`` for toggle and ramp_fast at tt and for
+wake at ss_cold and ff_hot. Whether ``--samples`` serves ss_cold and ff_hot is not known yet,
+because the record has not been run to its end.
 
 .. include:: records/mismatch.rst
