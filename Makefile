@@ -2,8 +2,7 @@
 
 PYTHON ?= python3
 
-# One thread for every ngspice run. With OpenMP's default a ramp_fast mismatch sample stopped on
-# "Timestep too small" in one run and passed in the next, from the same deck.
+# one thread for every ngspice run
 export OMP_NUM_THREADS := 1
 PYTHON_EXE ?= python3
 LEAVES := $(addprefix cells/mikab_,$(addsuffix .spice,startup core ota mirror))

@@ -15,6 +15,9 @@ Renable vdda en 1k
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* Tight truncation error, as in the wake bench: with ngspice's default one mismatch sample (30
+* at tt) stopped on "Timestep too small" 0.4 us after the top of the first ramp.
+option trtol=0.05
 tran 5n 120u 0 20n
 let sim_temp = mean(v(sim_temp))
 let corner_temp = mean(v(corner_temp))

@@ -219,3 +219,18 @@ had been named only by the hand-written mikab_bgr, which the deck no longer incl
 *Fix.* OTA2's restored copy is written into mikab_vi's (``make netlists``), and mikab_ota is
 no longer a listed cell. The schematic keys of mikab_bgr and mikab_vi list the files that
 define their subcircuits, because signoff checks that a schematic is complete.
+
+A mismatch sample stopped on the time step
+------------------------------------------
+
+*Seen.* In ``signoff run`` one of the 30 ramp_fast samples at tt (sample 30) stopped with
+"Timestep too small" 0.4 us after the top of the first supply ramp, so the mismatch row had
+no value. The same deck ran through by hand.
+
+*Cause.* signoff runs ngspice in its HSPICE compatibility mode (``ngbehavior=hsa``), and the
+deck failed only there. The step is taken while the supply-rise reset lets enb go and the
+whole block turns on at once.
+
+*Fix.* ``option trtol=0.05`` in the ramp_fast bench, as in the wake bench. Sample 30 then runs
+through in that mode, and so did all 30 samples in ``signoff sim signoff/mikab.toml ramp_fast
+--corner tt``. The toggle and ramp_slow benches keep the default.
