@@ -11,7 +11,7 @@ CONFIG := signoff/mikab.toml
 LAYOUT := signoff/mikab_bgr.toml
 LIMITS := signoff/mikab.limits.toml
 
-.PHONY: all deps gds extracted netlists sim test pytest signoff crossings mismatch clean
+.PHONY: all deps gds extracted netlists sim test pytest signoff crossings mismatch schematic clean
 
 all: netlists
 
@@ -57,6 +57,14 @@ crossings: deps netlists
 
 mismatch: deps netlists
 	$(PYTHON) -m mikab.records mismatch
+
+# the whole circuit with the reference's restored schematic in place of its extraction,
+# committed in doc/records/schematic.rst beside the extracted figures; mikab_ota is left out of
+# the bundle because mikab_vi's copy already defines it
+schematic: deps netlists
+	$(PYTHON) -m mikab.restore --limits $(LIMITS) --out build/schematic/netlists \
+	  cells/mikab_bgr.spice+cells/mikab_startup.spice+cells/mikab_core.spice
+	$(PYTHON) -m mikab.records schematic
 
 clean:
 	rm -rf build

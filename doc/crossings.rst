@@ -68,8 +68,17 @@ mended yet.
 Mismatch, 100 samples
 ---------------------
 
-``make mismatch`` asks ``signoff sim --samples 100`` for toggle and ramp_fast at tt and for
-wake at ss_cold and ff_hot. Whether ``--samples`` serves ss_cold and ff_hot is not known yet,
-because the record has not been run to its end.
+``make mismatch`` runs ``signoff sim --samples 100``, fixed seeds, on the extracted reference:
+toggle and ramp_fast at tt, and wake at ss_cold and ff_hot, which ``--samples`` serves as it
+serves tt. No sample of any of the four runs fails a start: none of the 100 ramp_fast and 100
+toggle samples at tt fails. The wake-up spreads from 2.84 to 3.80 us at ss_cold and from 1.04
+to 1.56 us at ff_hot, inside the 5 us row, and the untrimmed spread (sigma over mean) is 0.027
+to 0.038 at ss_cold and 0.022 to 0.030 at ff_hot against the row's 0.05. The peak after a
+supply dip at tt reaches 114 to 154% over the samples, and 3 of the 100 samples exceed the
+project's own 150%; that case is open in ``signoff/pending`` with the sf crossing (see the
+design failures, supply-dip spike). The toggle peak stays within 118% and the wake peak within
+102% at ss_cold and 132% at ff_hot. The rows printed with each run judge its nominal deck;
+the function row at typical is printed at ss_cold and ff_hot too and reads missed there, as it
+must, because the untrimmed current is 13 to 17% off at those corners.
 
 .. include:: records/mismatch.rst

@@ -1,17 +1,17 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the
-specification and the plan. They worked concrete cases through it by reading and
-calculation, and each fault they could show is a row below (DR1 to DR9). A second reading
-of the plan and the specification raised two more cases (R1 and R2). Every row names the
-bench or test that covers it and its result as measured when the rows were closed, on the
-schematic with the res_xhigh_po coefficient restored, by ``signoff run
-signoff/mikab.toml`` at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and
-cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The same benches now run on the
-drawn reference, and the figures of that run are in the README. The layout plan had a
-review of its own (DR10 to DR14, below), and a reading of the first landing's waveforms
-asked for three repairs (W1 to W3).
+The plan had a review before any circuit was designed, from the specification and the plan
+alone: concrete cases were worked through it by reading and calculation, and each fault that
+could be shown is a row below (DR1 to DR9). A second reading of the plan and the
+specification raised two more cases (R1 and R2). Every row names the bench or test that
+covers it and its result now. Unless a row says otherwise, that result is from ``signoff run
+signoff/mikab.toml`` in the clean-clone run of ``.ci/run`` on commit f77c7c8, on the extracted
+reference with the res_xhigh_po coefficient restored, at the corners tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low);
+the README gives the same rows on the schematic beside them. The layout plan had a review of
+its own (DR10 to DR14, below), and a reading of the first landing's waveforms asked for three
+repairs (W1 to W3).
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,8 @@ asked for three repairs (W1 to W3).
        input pair (gm1 near 2/R), its own Miller capacitor and nulling resistor, and 6 uA in
        its second stage.
      - ``vi_loop`` at three corners
-     - met: 79.0, 78.7 and 78.2 degrees at tt, ss_cold and ff_hot, crossover 1.1 to 1.9 MHz
+     - met: 92.9, 93.2 and 94.2 degrees at tt, ss_cold and ff_hot, crossover 1.2 to 2.0 MHz
+       (OTA2's second stage now runs 9 uA)
    * - DR2
      - The core's loop factor is (gm/I of MP) times dVEB, 0.5 to 1.6, and the Miller zero was
        left out of the margin budget.
@@ -42,7 +43,7 @@ asked for three repairs (W1 to W3).
        res_xhigh_po and 0.8 pF, about 0.25 us). MP3's gate comes straight from pg, so nbias
        and every OTA tail follow I0 without lag during the start-up (see the design failures).
      - ``core_loop`` at three corners
-     - met: 80.4, 83.1 and 78.9 degrees, crossover 1.2 to 2.1 MHz
+     - met: 75.8, 77.8 and 75.5 degrees, crossover 1.2 to 2.0 MHz
    * - DR3
      - At ss_cold vpg must fall 1.15 V and vng rise 0.7 V from the rails, and a release at 5% of
        I0 leaves OTA1 to slew pg, so the wake-up takes 5.6 to 7 us.
@@ -52,14 +53,14 @@ asked for three repairs (W1 to W3).
        near 85% of I0 while OTA1 takes over, and mirror units sized for the mismatch budget. The replica kicks on vpg and vng were built and then removed, because
        OTA2 biased by the kicked nbias brought vpg down sooner than either replica.
      - ``wake`` at ss_cold, ``toggle`` with a 0.2 us off time
-     - met: 2.25, 2.88 and 1.29 us; no toggle failure, 0.2 us off times included
+     - met: 2.08, 2.98 and 1.29 us; no toggle failure, 0.2 us off times included
    * - DR4
      - A series ladder centred on code 16 reaches only -22.4% at ff_hot, 4.8 to 8.7% short of
        the row's 10% margin.
      - blocks trim_range
      - Ladder from 0.77 to 1.33 of the nominal resistance in 31 equal steps, nominal code 18.
      - ``trim`` at ff_hot and ss_cold
-     - met: the range reaches 10.2% past the target at ff_hot (code 8) and 14.5% at ss_cold (code 25)
+     - met: the range reaches 10.07% past the target at ff_hot (code 7) and 14.7% at ss_cold (code 25)
    * - DR5
      - R2/R1 = 0.72 was fitted with VEB at a fixed current and one tc1, which leaves a trimmed
        drift of -2.4 and +1.6% at ss_cold.
@@ -69,14 +70,15 @@ asked for three repairs (W1 to W3).
        the range (-0.9 and -0.8% at tt, from 27 C to -20 and 85 C).
      - ``trim`` at every corner; ``tests/test_netlist.py`` checks the restored resistance at
        -20 and 85 C for res low and high
-     - met: trimmed error 1.68, 1.11 and 1.22% over -20 to 85 C and 1.62 to 1.98 V; the restoring test passes
+     - met: trimmed error 1.55, 1.02 and 2.60% over -20 to 85 C and 1.62 to 1.98 V; the restoring test passes.
+       The drawn core sets R2/R1 = 1/4 by counts of one unit strip, and these figures are with that ratio
    * - DR6
      - With a pfet_01v8 mirror load, the OTAs' upper input edge at ss_cold is 0.69 to 0.93 V
        against an operating level of 0.80 V.
      - blocks ota_common_mode
      - pfet_01v8_lvt load and second stage.
      - ``ota_cm`` sweeping both edges at three corners, ``ramp_slow``
-     - met: the smaller margin is 187 mV (OTA1 at ff_hot); at ss_cold OTA1 works from 0.48 to 1.15 V about 0.78 V; ramp_slow has no failure
+     - met: the smaller margin is 189 mV (OTA1 at ff_hot, from 0.42 to 1.52 V about 0.61 V); ramp_slow has no failure
    * - DR7
      - If every mismatch sample prints only ``failures = 0``, nothing shows that mismatch acts.
      - blocks the start-up mismatch rows
@@ -115,14 +117,16 @@ asked for three repairs (W1 to W3).
        on-state difference, and the nbias kick and floor give OTA2 nearly its full tail current
        from 1 us after en. Replica-derived kicks on vpg were tried and removed (see DR3).
      - ``wake`` at ss_cold, ``toggle``
-     - met on the schematic: wake-up 2.88 us at ss_cold, with vpg within 2 mV by 2.7 us
+     - met: wake-up 2.98 us at ss_cold; on the schematic of the first landing vpg was within
+       2 mV by 2.7 us
 
 Wake-up budget at ss_cold
 -------------------------
 
 The plan budgeted the wake-up at ss_cold with I0 at 0.73 of nominal from a plain deck. With
 the coefficient restored I0 is 0.65 of nominal there, and the measured sequence after en
-rises, from the wake bench's deck of the sign-off run with the inner nets saved, is:
+rises, from the wake bench's deck of the first landing's sign-off run on the schematic, with
+the inner nets saved, is:
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +154,8 @@ outputs by 2.25 us.
 Layout of mikab_bgr
 -------------------
 
-The layout plan and its work order were reviewed by one reviewer who had the specification,
-the plan, the kit notes, the sign-off rules and the landed cells and benches, and who hunted
+The layout plan and its work order had a review of their own, from the specification, the
+plan, the kit notes, the sign-off rules and the landed cells and benches, that looked for
 faults between the drawn block, its extraction and the benches.
 
 .. list-table::
@@ -180,7 +184,9 @@ faults between the drawn block, its extraction and the benches.
      - The layout scripts read every device size from the cell files (``layout/reader.py``),
        and the start-up fault's ``build`` is ``make netlists``, which redraws, extracts and
        restores.
-     - the fault ``kick_reference_width`` in ``signoff/mikab.toml``
+     - the fault ``kick_reference_width`` in ``signoff/mikab.toml``: caught, the narrower
+       start-up mirror redrawn, extracted and restored fails the wake-up row; and the layout
+       fault ``pnp_middle_vias`` in ``signoff/mikab_bgr.toml``: caught by LVS
    * - DR12
      - On the flat extraction a break that moves only the devices driven from OTA1's inner
        nodes leaves the Miller capacitor and the couplings on pg, and measures the Miller loop.
@@ -227,9 +233,14 @@ Repairs after the first landing
        pulse on en (40 to 70%), and spike to 2.6 to 4.4 times their value when the supply
        comes back after 5 or 50 us at 0 V.
      - degrades the host's bias on every burst
-     - See the design failures (start-up overshoot).
+     - A supply-rise reset that holds enb high until 0.14 to 0.77 us after a fast supply
+       rise, and a faster vpc clamp, so that the cascodes close before vpg moves; OTA2's
+       second stage at 9 uA (see the design failures, output spikes).
      - ``peak_pct`` of wake, toggle and ramp_fast, rows of the project's own in
-       ``signoff/mikab.toml``
+       ``signoff/mikab.toml`` with a bound of 150%: met, at most 107.8% after en, 106.0% in the
+       toggle bench and 133.5% after a supply dip. Missed after a supply dip at the sf crossing
+       (290%) and in 3 of 100 mismatch samples at tt (up to 154%), which stays open in
+       ``signoff/pending``
    * - W2
      - The table said that the low-pass of DR2 sat on MP3's gate; mikab_ota puts it ahead of
        OTA1's second-stage sink.

@@ -225,7 +225,7 @@ A mismatch sample stopped on the time step
 
 *Seen.* In ``signoff run`` one of the 30 ramp_fast samples at tt (sample 30) stopped with
 "Timestep too small" 0.4 us after the top of the first supply ramp, so the mismatch row had
-no value. The same deck ran through by hand.
+no value. The same deck ran through in ngspice started on its own, without that mode.
 
 *Cause.* signoff runs ngspice in its HSPICE compatibility mode (``ngbehavior=hsa``), and the
 deck failed only there. The step is taken while the supply-rise reset lets enb go and the
@@ -234,3 +234,35 @@ whole block turns on at once.
 *Fix.* ``option trtol=0.05`` in the ramp_fast bench, as in the wake bench. Sample 30 then runs
 through in that mode, and so did all 30 samples in ``signoff sim signoff/mikab.toml ramp_fast
 --corner tt``. The toggle and ramp_slow benches keep the default.
+
+Supply-dip spike at the sf crossing
+-----------------------------------
+
+*Seen.* In the crossing record (``make crossings``) the sourcing outputs at sf (1.8 V, 27 C)
+reach 290% of their settled value for about 0.1 us when the supply comes back after 50 us at
+0 V, and 151% after 5 us at 0 V. The bound of the project's own row is 150%; tt and ff_hot
+read 133 and 132%. All three starts still settle, within 2.5 us. In the 100-sample mismatch
+record (``make mismatch``) at tt, 3 samples of ramp_fast peak above 150%, the highest at 154%.
+
+*Cause.* Read from the ramp_fast deck of the sf crossing with the inner nets saved. The
+emitter nets of the core keep their charge while the supply is at 0 V, and the supply's rise
+lifts them further: at the end of the reset vbg (Q1's side) sits at 0.55 V and Q2's emitter at
+0.40 V. When enb falls OTA1 sees the core already out of balance and pulls pg down at once,
+and OTA2 sees vbg far above vr, so its sink, biased by the kicked nbias through a short
+low-pass (a 4 um strip and a 4 by 4 um capacitor), drags vpg and vpc down before the converter loop has any current to compare. vr
+then overshoots to 1.1 V and the sources follow vpg. In a wake from en, vbg starts near 0.2 V
+and is within 40 mV of its level before vpg comes down, so the same sink does no harm.
+
+*Tried.* Each on the sf crossing's ramp_fast deck, peak of the three starts and settling:
+
+- vbg pulled to vssa while enb is high: 159%, but the core then starts from an imbalance the
+  other way and the outputs take 3.9 to 5.2 us to settle;
+- vbg and Q2's side both pulled to vssa: 166%, settling 2.2 us;
+- OTA2's sink low-pass with a strip of 15, 20 and 34 um and a capacitor of 14, 20 and 20 um a
+  side (the last is OTA1's, about 0.25 us): 224, 167 and 135%; the last settles in 3.0 us at
+  sf and moves the wake-up at ss_cold from 2.98 to 3.59 us;
+- both clamps with the 20 and the 34 um low-pass: 211 and 156%.
+
+*Fix.* None yet. The one change that meets 150% at sf costs 0.6 us of wake-up at ss_cold, the
+specification's main figure, for a spike that follows a supply collapse. The case stays open in
+``signoff/pending`` (``supply_dip_peak``) with its best figure of 135% at sf.

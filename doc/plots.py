@@ -2,7 +2,8 @@
 
 Writes doc/wake.png (output current after en rises, three corners) and
 doc/trim.png (trimmed output current against temperature, three corners).
-Run `python3 doc/plots.py` after `make test`; needs matplotlib.
+Run `python3 doc/plots.py` after `make test`; needs matplotlib. The reference in that run is
+the restored extraction of its layout.
 """
 
 import re
@@ -37,7 +38,7 @@ def wake():
     axis.set_xlim(-1, 12)
     axis.set_xlabel("time after en rises (us)")
     axis.set_ylabel("output current (uA)")
-    axis.set_title("Wake-up, schematic, nominal code 18")
+    axis.set_title("Wake-up, extracted reference, nominal code 18")
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "wake.png")
@@ -65,7 +66,7 @@ def trim():
     axis.axhspan(9.5, 10.5, color="grey", alpha=0.15)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("isrc0 (uA)")
-    axis.set_title("Trimmed at 27 C, 1.62 to 1.98 V, schematic, coefficient restored")
+    axis.set_title("Trimmed at 27 C, 1.62 to 1.98 V, extracted reference, coefficient restored")
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "trim.png")

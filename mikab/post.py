@@ -100,7 +100,13 @@ def starts_figures(data, vdd, expected=None):
         raise ValueError(
             f"found {len(results)} judged starts and {interrupted} interruptions, the deck drives {expected[0]} and {expected[1]}"
         )
-    lines = [f"starts = {len(results)}", f"interruptions = {interrupted}"]
+    # the totals come first: signoff prints a bench's first figures and cuts the rest
+    lines = [
+        f"failures = {sum(not result[1] for result in results)}",
+        f"peak_pct = {max(result[4] for result in results):.2f}",
+        f"starts = {len(results)}",
+        f"interruptions = {interrupted}",
+    ]
     for number, (on, ok, settled, time, peak) in enumerate(results, 1):
         shown = "inf" if math.isinf(time) else f"{time * 1e6:.3f}"
         lines.append(
@@ -110,8 +116,6 @@ def starts_figures(data, vdd, expected=None):
         for name, value in settled.items():
             lines.append(f"start{number}_{name}_ua = {value * 1e6:.5f}")
         lines.append(f"start{number}_peak_pct = {peak:.2f}")
-    lines.append(f"peak_pct = {max(result[4] for result in results):.2f}")
-    lines.append(f"failures = {sum(not result[1] for result in results)}")
     return lines
 
 

@@ -1,9 +1,13 @@
-"""Records too long for CI: the crossings of the corners and a long mismatch run.
+"""Records too long for CI: the crossings of the corners, a long mismatch run, and the
+whole circuit with the schematic of the reference in place of its extraction.
 
-`python3 -m mikab.records crossings|mismatch` runs `signoff sim` and writes the tables that
-doc/crossings.rst includes, every failure with the rest, each with the command that made it.
+`python3 -m mikab.records crossings|mismatch|schematic` runs `signoff sim` and writes the
+tables that doc/crossings.rst includes, or doc/records/schematic.rst, every failure with the
+rest, each with the command that made it.
 """
 
+import csv
+import io
 import os
 import re
 import subprocess
@@ -32,12 +36,27 @@ SHOWN = {
     "compliance": ("dev_pct",),
 }
 CORES = os.environ.get("RECORD_CORES", "6")
+# the schematic record: the reference's restored schematic (make schematic writes it) in place
+# of its restored extraction, and OTA1 opened at its instance, because the flat rule of the
+# core-loop bench needs OTA1 flattened into the same netlist
+SCHEMATIC_CONFIG = "build/schematic/mikab.toml"
+SCHEMATIC_SWAPS = (
+    ('netlist = "build/netlists/{corner}/mikab_bgr.spice"',
+     'netlist = "build/schematic/netlists/{corner}/mikab_bgr.spice"'),
+    ("benches/loop.py benches/core_loop.sp mikab_bgr --touching xota1_ pg",
+     "benches/loop.py benches/core_loop.sp mikab_bgr xota1 pg"),
+)
+SCHEMATIC_BENCHES = ("wake", "toggle", "ramp_fast", "ramp_slow", "trim", "compliance", "ota_cm",
+                     "core_loop", "vi_loop", "noise")
 
 
-def run(command):
+def run(command, log):
+    """Run one signoff command and keep what it printed in build/records/LOG.log."""
     print("$ " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (ROOT / "build" / "records").mkdir(parents=True, exist_ok=True)
+    path = ROOT / "build" / "records" / f"{log}.log"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("$ " + " ".join(command) + "\n" + result.stdout + result.stderr)
     return result.stdout + result.stderr
 
 
@@ -47,7 +66,8 @@ def bench_lines(output, bench, corner, mismatch=False):
     found = [line[len(tag):].strip() for line in output.splitlines() if line.startswith(tag)]
     if len(found) != 1:
         return None, f"no line {tag!r} in the output"
-    text = found[0]
+    # signoff cuts a long line after its first figures and says how many it left out
+    text = re.sub(r"\s+and \d+ more$", "", found[0])
     if "=" not in text or "exited with" in text or "Error" in text:
         return None, text
     figures = {}
@@ -82,7 +102,7 @@ def crossings():
         name = corner["name"]
         command = ["signoff", "sim", CROSSINGS, *CROSSING_BENCHES, "--corner", name, "--samples", "0",
                    "-j", CORES, "--out", f"build/records/crossings/{name}"]
-        output = run(command)
+        output = run(command, f"crossings/{name}")
         out += [
             name, "~" * len(name), "",
             f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, res and cap "
@@ -111,7 +131,7 @@ def mismatch():
     for config, benches, corner, samples in MISMATCH_RUNS:
         command = ["signoff", "sim", config, *benches, "--corner", corner, "--samples", str(samples),
                    "-j", CORES, "--out", f"build/records/mismatch/{corner}"]
-        output = run(command)
+        output = run(command, f"mismatch/{corner}")
         title = f"{', '.join(benches)} at {corner}, {samples} samples"
         out += [title, "~" * len(title), "", f"``{' '.join(command)}``", ""]
         rows = []
@@ -129,8 +149,65 @@ def mismatch():
     (ROOT / "doc" / "records" / "mismatch.rst").write_text("\n".join(out))
 
 
+def schematic_config(text):
+    """signoff/mikab.toml with the reference's schematic swapped in and its faults left out."""
+    for old, new in SCHEMATIC_SWAPS:
+        if text.count(old) != 1:
+            raise ValueError(f"expected one {old!r} in {CONFIG}")
+        text = text.replace(old, new)
+    lines = text.split("\n[[fault]]")[0].rstrip().split("\n")
+    while lines and lines[-1].startswith("#"):  # the comment that introduced the faults
+        lines.pop()
+    text = "\n".join(lines).rstrip() + "\n"
+    return (f"# Written by `make schematic` (mikab/records.py) from {CONFIG}; do not edit.\n"
+            "# The reference is its restored schematic, not its extraction.\n" + text)
+
+
+def corner_table(values):
+    """Rows against corners from a run's values.csv, in the order the rows first appear."""
+    rows, corners, cells = [], [], {}
+    for record in csv.DictReader(io.StringIO(values)):
+        row, where = record["row"], record["where"]
+        if row not in rows:
+            rows.append(row)
+        if where not in corners:
+            corners.append(where)
+        cells[row, where] = f"{float(record['value']):.5g} {record['unit']}".strip()
+    if not rows:
+        raise ValueError("values.csv holds no row")
+    return table(["row", *corners], [[row, *(cells.get((row, c), "") for c in corners)] for row in rows])
+
+
+def schematic():
+    config = ROOT / SCHEMATIC_CONFIG
+    config.write_text(schematic_config((ROOT / CONFIG).read_text()))
+    command = ["signoff", "sim", SCHEMATIC_CONFIG, *SCHEMATIC_BENCHES, "--samples", "0", "-j", CORES,
+               "--out", "build/records/schematic"]
+    output = run(command, "schematic")
+    write_schematic(command, output, (ROOT / "build" / "records" / "schematic" / "spec" / "values.csv").read_text())
+
+
+def write_schematic(command, output, values):
+    out = [
+        "..",
+        "   Generated by `make schematic` (mikab/records.py) from the run it names; do not edit.",
+        "",
+        "The whole circuit with the restored schematic of mikab_bgr in place of its restored",
+        "extraction; the converter and the mirror bank are the same restored schematics as in the",
+        "sign-off run. The core loop is opened at OTA1's instance.",
+        "",
+        f"``{' '.join(command)}``",
+        "",
+    ]
+    out += corner_table(values) + [""]
+    judged = [[row, status, rest[:160]] for row, status, rest in row_lines(output)]
+    out += table(["row", "status", "worst"], judged) + [""]
+    (ROOT / "doc" / "records").mkdir(exist_ok=True)
+    (ROOT / "doc" / "records" / "schematic.rst").write_text("\n".join(out))
+
+
 def main(argv):
-    jobs = {"crossings": crossings, "mismatch": mismatch}
+    jobs = {"crossings": crossings, "mismatch": mismatch, "schematic": schematic}
     if len(argv) != 1 or argv[0] not in jobs:
         sys.exit(f"usage: python3 -m mikab.records {{{','.join(jobs)}}}")
     jobs[argv[0]]()

@@ -35,3 +35,57 @@ def test_rows_keep_their_status():
         ("wake_time", "met", "2.5 us (at most 5) at ss_hot"),
         ("core_loop_margin", "not measured", "1 of 1 runs gave no value"),
     ]
+
+
+def test_cut_line_keeps_its_first_figures():
+    output = "toggle tt: failures=0, peak_pct=105.99, starts=10, start1_src0_ua=10.115 and 26 more\n"
+    figures, error = bench_lines(output, "toggle", "tt")
+    assert error is None
+    assert figures["failures"] == "0" and figures["peak_pct"] == "105.99"
+    assert figures["start1_src0_ua"] == "10.115"
+
+
+from mikab.records import schematic_config  # noqa: E402
+
+CONFIG_TEXT = """include = "signoff/mikab.limits.toml"
+[[cell]]
+name = "mikab_bgr"
+netlist = "build/netlists/{corner}/mikab_bgr.spice"
+[[bench]]
+command = "python3 benches/loop.py benches/core_loop.sp mikab_bgr --touching xota1_ pg"
+
+# Planted circuit fault
+[[fault]]
+name = "kick_reference_width"
+"""
+
+
+def test_schematic_config_swaps_the_reference_and_drops_faults():
+    text = schematic_config(CONFIG_TEXT)
+    assert 'netlist = "build/schematic/netlists/{corner}/mikab_bgr.spice"' in text
+    assert "build/netlists/{corner}/mikab_bgr.spice" not in text
+    assert "core_loop.sp mikab_bgr xota1 pg" in text and "--touching" not in text
+    assert "[[fault]]" not in text and "kick_reference_width" not in text and "Planted" not in text
+
+
+def test_schematic_config_refuses_a_configuration_it_cannot_swap():
+    with pytest.raises(ValueError):
+        schematic_config(CONFIG_TEXT.replace("build/netlists/{corner}/mikab_bgr.spice", "elsewhere.spice"))
+
+
+from mikab.records import corner_table  # noqa: E402
+
+
+def test_corner_table_puts_each_value_under_its_corner():
+    values = "row,where,value,unit,netlist\nwake_time,tt,2.2557,us,configured\nwake_time,ss_cold,3.0013,us,configured\n" \
+             "supply_current,tt,35.9556,uA,configured\n"
+    lines = corner_table(values)
+    text = "\n".join(lines)
+    assert "     - tt\n     - ss_cold" in text
+    assert "   * - wake_time\n     - 2.2557 us\n     - 3.0013 us" in text
+    assert "   * - supply_current\n     - 35.956 uA\n     - " in text
+
+
+def test_corner_table_refuses_an_empty_record():
+    with pytest.raises(ValueError):
+        corner_table("row,where,value,unit,netlist\n")

@@ -31,7 +31,7 @@ converter and the mirror bank are simulated as schematics.
 ```
 
 The core runs I0 = dVEB / R1, about 1.5 uA at 27 C, and holds `ta` equal to `tb` through
-OTA1. Its output `vbg` is VEB1 plus a small PTAT share (R2/R1 of about 0.23), chosen so that
+OTA1. Its output `vbg` is VEB1 plus a small PTAT share (R2/R1 = 1/4, set by counts of one unit strip), chosen so that
 vbg over a res_xhigh_po resistor, not vbg itself, is flat over temperature. OTA2 forces vbg
 across Rvi (about 281 kOhm at the nominal code 18) through MPV, and the mirror bank scales the
 2.5 uA by four. When `en` is low every gate is parked at its rail and the block draws only
@@ -51,41 +51,79 @@ SPICE order of `mikab_bias`: `vdda vssa en trim4 trim3 trim2 trim1 trim0 isrc0 i
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/mikab.toml`, the one `.ci/run` made in a clean
-clone, on the schematic, with the res_xhigh_po coefficient restored and estimated junction areas. No layout has
-been drawn, and the model is not built yet. Mismatch figures are from 30 fixed-seed samples at tt.
+The figures below come from one `signoff run signoff/mikab.toml`, the one that `.ci/run` made
+in a clean clone of commit f77c7c8 with an empty HOME (`build/signoff/mikab/spec/values.csv`).
+Every bench there simulates **the extracted layout** of the reference (Magic's extraction of
+`mikab_bgr`, with the res_xhigh_po coefficient restored, one copy a corner), with the
+converter and the mirror bank as schematics. Beside each figure, in brackets, is the same row
+on **the schematic** of the same cells, restored the same way, from `make schematic`
+(`doc/records/schematic.rst`): `signoff sim` of a copy of the configuration that names the
+restored schematic of mikab_bgr in place of its extraction. There the core loop is opened at
+OTA1's instance, which agrees with the flat rule within one degree
+(`tests/test_loop_break.py`). Mismatch figures are from 30 fixed-seed samples at tt, on the
+extraction. The model is not built yet.
 
 | row (specification) | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| output deviation from 10 uA at code 18, untrimmed | 3% at tt, 20% | 1.05% | 13.5% | 16.5% | wake |
-| wake-up time, all four outputs within 1% | at most 5 us | 2.25 us | 2.88 us | 1.29 us | wake |
-| failed starts, 1 us supply ramps (3 starts) | 0 | 0 | 0 | 0 | ramp_fast |
-| failed starts, 1 ms supply ramps (2 starts) | 0 | 0 | 0 | 0 | ramp_slow |
-| failed starts, enable toggling (10 judged starts) | 0 | 0 | 0 | 0 | toggle |
+| output deviation from 10 uA at code 18, untrimmed | 3% at tt, 20% | 1.20% (1.21%) | 13.3% (13.3%) | 16.8% (16.8%) | wake |
+| wake-up time, all four outputs within 1% | at most 5 us (2 us stretch) | 2.08 us (2.26 us) | 2.98 us (3.00 us) | 1.29 us (1.33 us) | wake |
+| failed starts, 1 us supply ramps (3 starts) | 0 | 0 (0) | 0 (0) | 0 (0) | ramp_fast |
+| failed starts, 1 ms supply ramps (2 starts) | 0 | 0 (0) | 0 (0) | 0 (0) | ramp_slow |
+| failed starts, enable toggling (10 judged starts) | 0 | 0 (0) | 0 (0) | 0 (0) | toggle |
 | failed starts in 30 mismatch samples, ramps and toggling | 0 | 0 and 0 | | | ramp_fast, toggle |
-| trimmed error, -20 to 85 C and 1.62 to 1.98 V | at most 5% (3% stretch) | 1.68% | 1.11% | 1.22% | trim |
-| trim range beyond the untrimmed error at 27 C | at least 10% | 23.6% | 14.5% | 10.2% | trim |
-| untrimmed spread, sigma over mean | at most 0.05 | 0.022 to 0.030 | | | wake |
-| change over supply and output voltage | at most 1% | 0.08% | 0.24% | 0.11% | compliance |
-| OTA input-range margin, smaller of the two OTAs | at least 0 mV | 258 mV | 302 mV | 187 mV | ota_cm |
-| core loop phase margin | at least 50 deg | 80.4 deg | 83.1 deg | 78.9 deg | core_loop |
-| converter loop phase margin | at least 50 deg | 79.0 deg | 78.7 deg | 78.2 deg | vi_loop |
-| supply current, outputs excluded | at most 40 uA at tt | 32.2 uA | 22.9 uA | 47.2 uA | wake |
-| off-state current | at most 100 nA | 0.13 nA | 0.05 nA | 0.62 nA | wake |
-| output current noise, 1 Hz to 100 kHz (reported) | 10 nA stretch | 2.88 nA | | | noise |
+| trimmed error, -20 to 85 C and 1.62 to 1.98 V | at most 5% (3% stretch) | 1.55% (1.54%) | 1.02% (1.04%) | 2.60% (2.60%) | trim |
+| trim range beyond the untrimmed error at 27 C | at least 10% | 23.5% (23.4%) | 14.7% (14.7%) | 10.07% (10.07%) | trim |
+| untrimmed spread, sigma over mean (30 samples) | at most 0.05 | 0.022 to 0.035 | | | wake |
+| change over supply and output voltage | at most 1% | 0.084% (0.084%) | 0.240% (0.234%) | 0.114% (0.115%) | compliance |
+| OTA input-range margin, smaller of the two OTAs | at least 0 mV | 259 mV (259 mV) | 303 mV (303 mV) | 189 mV (189 mV) | ota_cm |
+| core loop phase margin | at least 50 deg | 75.8 deg (80.0 deg) | 77.8 deg (83.2 deg) | 75.5 deg (78.9 deg) | core_loop |
+| converter loop phase margin | at least 50 deg | 92.9 deg (92.8 deg) | 93.2 deg (93.1 deg) | 94.2 deg (93.5 deg) | vi_loop |
+| supply current, outputs excluded | at most 40 uA at tt | 35.4 uA (36.0 uA) | | | wake |
+| off-state current | at most 100 nA | 0.21 nA (0.13 nA) | 0.09 nA (0.05 nA) | 0.69 nA (0.65 nA) | wake |
+| output current noise, 1 Hz to 100 kHz | 10 nA stretch | 2.88 nA (2.88 nA) | | | noise |
 | model against transistors | at most 1% | not built | | | model |
 
+Rows of the project's own configuration, not of the specification: the largest output current
+of every start over its settled value, at most 150%.
+
+| row (project) | bound | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| peak after en rises | 150% | 100.1% (103.3%) | 100.1% (100.3%) | 107.8% (106.0%) | wake |
+| peak of any start of the toggle bench | 150% | 106.0% (112.5%) | 100.2% (113.0%) | 104.2% (108.9%) | toggle |
+| peak after a 1 us supply ramp | 150% | 133.5% (117.5%) | 102.7% (117.6%) | 132.4% (119.0%) | ramp_fast |
+
 The wake-up misses the 2 us stretch goal at tt and ss_cold, and the trimmed error meets the 3%
-stretch goal. The trim codes found at 27 C are 17, 25 and 8 at tt, ss_cold and ff_hot. The noise figure
-includes the thermal noise of the res_xhigh_po bodies, which ngspice leaves out, added by a
-noise twin across each body (2.78 nA without it).
+stretch goal. The noise figure includes the thermal noise of the res_xhigh_po bodies, which
+ngspice leaves out, added by a noise twin across each body. Beyond the three locked corners,
+`doc/crossings.rst` holds the crossings of process, supply and temperature and the 100-sample
+mismatch record. No start fails in any of the 100 samples of toggle and ramp_fast at tt, and
+the wake-up spreads to at most 3.80 us at ss_cold. After a supply dip an output peaks at 290%
+at the sf crossing and at up to 154% in 3 of the 100 samples at tt, above the project's own
+150%; that case stays open in `signoff/pending` (see the design failures).
+
+The drawn reference, `signoff run signoff/mikab_bgr.toml` in the same clean clone: no DRC error
+in either deck, LVS matched, area 11576 um² (129.66 by 89.28 um), and a core loop margin on
+Magic's plain extraction, without the resistor coefficient, of 75.7, 80.1 and 72.3 degrees at
+tt, ss_cold and ff_hot. Both planted faults were caught: a narrower start-up reference mirror
+(`kick_reference_width`) fails the wake-up row, and a pnp array with its middle vias left out
+(`pnp_middle_vias`) fails LVS.
+
+![Layout of mikab_bgr](doc/mikab_bgr.png)
+
+The core is at the lower left: the pnp array (Q1 in the centre, the eight Q2 around it, a ring
+of dummies), MP1 to MP3 interleaved with a dummy at each end above it, and the unit-strip
+resistors with a dummy strip at each end and the nbias diode to its right. The start-up, with
+its reset capacitor and resistor, is at the top, OTA1 at the lower right, and the routing
+channel with the pins runs up between them.
 
 ![Wake-up at three corners](doc/wake.png)
 
 ![Trimmed output against temperature](doc/trim.png)
 
-The outputs stay off until vpg comes down, then overshoot by about 10% at tt and ff_hot and
-settle within 1% well before 5 us. At ss_cold they rise without overshoot.
+The two plots above are drawn by `doc/plots.py` from the same clean-clone run, on the extracted
+reference. The outputs stay off until vpg comes down, overshoot by 8% at ff_hot, and settle
+within 1% well before 5 us; at ss_cold the sourcing outputs rise in two steps. The trim codes
+found at 27 C are 17, 25 and 7 at tt, ss_cold and ff_hot.
 
 ## Running it
 
@@ -99,7 +137,8 @@ Two commands, from the project's root on a machine with the tools below:
 `bash .ci/run` does the same on a fresh machine and prints the open items first. Two records
 too long for CI are make targets whose results are committed in `doc/crossings.rst`:
 `make crossings` (each block's shortest bench at the crossings of process, supply and
-temperature) and `make mismatch` (100 samples).
+temperature) and `make mismatch` (100 samples). `make schematic` runs the whole circuit with
+the reference's schematic in place of its extraction, for the figures in brackets above.
 
 The project needs:
 
@@ -126,7 +165,7 @@ The project needs:
 | `signoff/` | the specification's limits (a copy of the locked file), the two configurations and the open items |
 | `crossings/` | the corners of the crossing record, a configuration that CI does not run |
 | `tests/` | pytest tests of every measurement and netlist step; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
-| `doc/` | the design review table, the design failures, the crossing and mismatch records, and the plots in this file, which `doc/plots.py` (from a finished run) and `doc/layout_plot.py` (from the GDS) generate |
+| `doc/` | the design review table, the design failures, the crossing, mismatch and schematic records (`doc/records/`, written by `mikab/records.py`), and the plots in this file, which `doc/plots.py` (from a finished run) and `doc/layout_plot.py` (from the GDS) generate |
 
 ## Simulation notes
 
