@@ -56,12 +56,15 @@ At every crossing the block starts with no failure in ramp_fast and toggle, wake
 2.7 us, keeps its OTAs inside their input range (52.8 mV of margin at ss_hot is the least) and
 its compliance within 1%. The core loop has the least margin at ff_cold, 53.6 degrees against
 the 50 that the specification asks, and the converter loop keeps 82 degrees or more. The
-toggle bench's figure line is cut short by signoff's printout, so its failure count is read
-from the row lines (startup_toggle). The locked row for the function at typical is printed as missed at
-every crossing, as it must be, because the untrimmed current moves by 12 to 19% there. One
-row of the project's own is missed: at sf an output peaks at 290% of its value after a 1 us
-supply ramp, against the 150% that the project holds. It is listed in the open items and not
-mended yet.
+toggle peak stays within 123% (ss_hot). The locked row for the function at typical is printed
+as missed at every crossing but sf and fs, as it must be, because the untrimmed current moves
+by 12 to 19% there. One row of the project's own is missed at two crossings: after a supply
+dip an output peaks at 282% of its value at sf and at 155% at ss_passives_low, against the 150%
+that the project holds. It is listed in the open items with the mismatch samples that also
+miss it (see the design failures, supply-dip spike). With the ramp bench's ``trtol=0.05`` the
+sf figure is settled against the time step: a 5 ns maximum step gives 280.5% against 281.1% at
+20 ns. An earlier record, made with the default ``trtol``, read 290% at sf and 144% at
+ss_passives_low.
 
 .. include:: records/crossings.rst
 

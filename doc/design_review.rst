@@ -238,8 +238,8 @@ Repairs after the first landing
        second stage at 9 uA (see the design failures, output spikes).
      - ``peak_pct`` of wake, toggle and ramp_fast, rows of the project's own in
        ``signoff/mikab.toml`` with a bound of 150%: met, at most 107.8% after en, 106.0% in the
-       toggle bench and 133.5% after a supply dip. Missed after a supply dip at the sf crossing
-       (290%) and in 3 of 100 mismatch samples at tt (up to 154%), which stays open in
+       toggle bench and 133.5% after a supply dip. Missed after a supply dip at the sf and ss_passives_low
+       crossings (282% and 155%) and in 3 of 100 mismatch samples at tt (up to 154%), which stays open in
        ``signoff/pending``
    * - W2
      - The table said that the low-pass of DR2 sat on MP3's gate; mikab_ota puts it ahead of

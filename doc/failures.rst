@@ -239,8 +239,9 @@ Supply-dip spike at the sf crossing
 -----------------------------------
 
 *Seen.* In the crossing record (``make crossings``) the sourcing outputs at sf (1.8 V, 27 C)
-reach 290% of their settled value for about 0.1 us when the supply comes back after 50 us at
-0 V, and 151% after 5 us at 0 V. The bound of the project's own row is 150%; tt and ff_hot
+reach 282% of their settled value for about 0.1 us when the supply comes back after 50 us at
+0 V (290% in an earlier record with the default ``trtol``), and 160% after 5 us at 0 V;
+ss_passives_low reads 155%. The bound of the project's own row is 150%; tt and ff_hot
 read 133 and 132%. All three starts still settle, within 2.5 us. In the 100-sample mismatch
 record (``make mismatch``) at tt, 3 samples of ramp_fast peak above 150%, the highest at 154%.
 
@@ -253,7 +254,8 @@ low-pass (a 4 um strip and a 4 by 4 um capacitor), drags vpg and vpc down before
 then overshoots to 1.1 V and the sources follow vpg. In a wake from en, vbg starts near 0.2 V
 and is within 40 mV of its level before vpg comes down, so the same sink does no harm.
 
-*Tried.* Each on the sf crossing's ramp_fast deck, peak of the three starts and settling:
+*Tried.* Each on the sf crossing's ramp_fast deck of the earlier record (default ``trtol``,
+289% as it stood), peak of the three starts and settling:
 
 - vbg pulled to vssa while enb is high: 159%, but the core then starts from an imbalance the
   other way and the outputs take 3.9 to 5.2 us to settle;

@@ -97,9 +97,10 @@ stretch goal. The noise figure includes the thermal noise of the res_xhigh_po bo
 ngspice leaves out, added by a noise twin across each body. Beyond the three locked corners,
 `doc/crossings.rst` holds the crossings of process, supply and temperature and the 100-sample
 mismatch record. No start fails in any of the 100 samples of toggle and ramp_fast at tt, and
-the wake-up spreads to at most 3.80 us at ss_cold. After a supply dip an output peaks at 290%
-at the sf crossing and at up to 154% in 3 of the 100 samples at tt, above the project's own
-150%; that case stays open in `signoff/pending` (see the design failures).
+the wake-up spreads to at most 3.80 us at ss_cold. After a supply dip an output peaks at 282%
+at the sf crossing, 155% at ss_passives_low and up to 154% in 3 of the 100 samples at tt,
+above the project's own 150%; that case stays open in `signoff/pending` (see the design
+failures).
 
 The drawn reference, `signoff run signoff/mikab_bgr.toml` in the same clean clone: no DRC error
 in either deck, LVS matched, area 11576 um² (129.66 by 89.28 um), and a core loop margin on
