@@ -7,6 +7,8 @@
 * Crossover is 1.25 to 2.0 MHz with about 93 degrees over the corners.
 * The second stage runs 9 uA, not 6, because at 6 its sink left vpg slewing at about 0.3 V/us
 * after a restart, and vpg overshot its level by 15 mV (outputs at 119% of I0).
+* Its sink's low-pass is short (rs_l=4, cs_w=4), so the sink follows nbias during the wake;
+* OTA1's longer one cuts the supply-dip spike but costs 0.6 us of wake-up at ss_cold.
 xota2 vdda vssa en enb vr vbg vpg nbias mikab_ota i2=9 rdeg_l=100 cc_w=35 cc_l=35 rz_l=43 rs_l=4 cs_w=4
 
 * pass device and cascode

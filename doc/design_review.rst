@@ -176,7 +176,8 @@ faults between the drawn block, its extraction and the benches.
        ``signoff/mikab.toml`` names that copy with the cell's ``netlist`` key.
        ``signoff/mikab_bgr.toml`` keeps DRC, LVS and one row of its own on Magic's extraction.
      - ``tests/test_extraction.py`` (the copy equals the extraction but for the res_xhigh_po
-       lengths, at every corner); every bench of the models configuration
+       lengths, at every corner): passes; every bench of the models configuration runs on the
+       copy, and every locked row but the model's is met there
    * - DR11
      - A fault patched into a cell of the drawn block stops reaching the simulation once the
        extraction is simulated.
@@ -195,7 +196,8 @@ faults between the drawn block, its extraction and the benches.
        also touches an ``xota1_*`` net.
      - ``tests/test_loop_break.py``: on the flattened schematic the rule moves exactly
        ``xota1_xdrv``, ``xota1_xsink`` and ``xota1_xcc``, and its margin agrees with the
-       instance break within one degree
+       instance break within one degree: passes; core_loop 75.5 to 77.8 degrees on the
+       restored extraction
    * - DR13
      - Command benches inlined ``cells/mikab_bgr.spice`` while signoff's netlist already
        defined mikab_bgr. ngspice keeps the first definition without a word.
@@ -204,7 +206,9 @@ faults between the drawn block, its extraction and the benches.
        netlist helper refuses a subcircuit defined twice, ``ota_cm`` takes OTA1 at mikab_ota's
        defaults, and the analog row's bench adds the restored schematics of mikab_vi (with
        OTA2) and mikab_mirror.
-     - ``tests/test_deck.py``, ``tests/test_netlist.py``; core_loop and ota_cm at three corners
+     - ``tests/test_deck.py``, ``tests/test_netlist.py``: pass; core_loop and ota_cm met at
+       three corners. The refusal also caught a bundle that defined mikab_ota twice in the
+       first try of ``make schematic``
    * - DR14
      - A temperature moved inside a corner keeps the resistors restored for the corner's
        temperature, so ss at 85 C run as ss_cold would read the outputs about 24% low.

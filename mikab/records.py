@@ -36,6 +36,9 @@ SHOWN = {
     "compliance": ("dev_pct",),
 }
 CORES = os.environ.get("RECORD_CORES", "6")
+RECORDS = ROOT / "doc" / "records"
+# (run, error) of every bench that gave no figures; the record keeps them, and the command fails
+FAILED = []
 # the schematic record: the reference's restored schematic (make schematic writes it) in place
 # of its restored extraction, and OTA1 opened at its instance, because the flat rule of the
 # core-loop bench needs OTA1 flattened into the same netlist
@@ -113,13 +116,13 @@ def crossings():
             figures, error = bench_lines(output, bench, name)
             if error:
                 rows.append([bench, f"FAILED: {error[:200]}"])
+                FAILED.append((f"{bench} {name}", error))
             else:
                 rows.append([bench, ", ".join(f"{key} {figures.get(key, 'not printed')}" for key in SHOWN[bench])])
         out += table(["bench", "figures"], rows) + [""]
         judged = [[row, status, rest[:160]] for row, status, rest in row_lines(output)]
         out += table(["row", "status", "figure"], judged) + [""]
-    (ROOT / "doc" / "records").mkdir(exist_ok=True)
-    (ROOT / "doc" / "records" / "crossings.rst").write_text("\n".join(out))
+    write(RECORDS / "crossings.rst", out)
 
 
 def mismatch():
@@ -139,14 +142,14 @@ def mismatch():
             figures, error = bench_lines(output, bench, corner, mismatch=True)
             if error:
                 rows.append([bench, "FAILED", error[:200]])
+                FAILED.append((f"{bench} {corner} mismatch", error))
                 continue
             for key in SHOWN[bench] + tuple(k for k in figures if k.startswith(("i_s", "start1_s"))):
                 rows.append([bench, key, figures.get(key, "not printed")])
         out += table(["bench", "figure", "least..greatest (sigma)"], rows) + [""]
         judged = [[row, status, rest[:160]] for row, status, rest in row_lines(output)]
         out += table(["row", "status", "figure"], judged) + [""]
-    (ROOT / "doc" / "records").mkdir(exist_ok=True)
-    (ROOT / "doc" / "records" / "mismatch.rst").write_text("\n".join(out))
+    write(RECORDS / "mismatch.rst", out)
 
 
 def schematic_config(text):
@@ -202,16 +205,25 @@ def write_schematic(command, output, values):
     out += corner_table(values) + [""]
     judged = [[row, status, rest[:160]] for row, status, rest in row_lines(output)]
     out += table(["row", "status", "worst"], judged) + [""]
-    (ROOT / "doc" / "records").mkdir(exist_ok=True)
-    (ROOT / "doc" / "records" / "schematic.rst").write_text("\n".join(out))
+    if not judged:
+        FAILED.append(("schematic", "no row line in the output"))
+    write(RECORDS / "schematic.rst", out)
+
+
+def write(path, lines):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
 
 
 def main(argv):
     jobs = {"crossings": crossings, "mismatch": mismatch, "schematic": schematic}
     if len(argv) != 1 or argv[0] not in jobs:
         sys.exit(f"usage: python3 -m mikab.records {{{','.join(jobs)}}}")
+    FAILED.clear()
     jobs[argv[0]]()
-    return 0
+    for where, error in FAILED:
+        print(f"FAILED {where}: {error}", file=sys.stderr)
+    return 1 if FAILED else 0
 
 
 if __name__ == "__main__":

@@ -89,3 +89,36 @@ def test_corner_table_puts_each_value_under_its_corner():
 def test_corner_table_refuses_an_empty_record():
     with pytest.raises(ValueError):
         corner_table("row,where,value,unit,netlist\n")
+
+
+from mikab import records  # noqa: E402
+
+GOOD = {
+    "tt": "toggle tt mismatch: failures=0, peak_pct=100.1..118.3(sigma 4.3)\n"
+          "ramp_fast tt mismatch: failures=0, peak_pct=114.1..154.4(sigma 8.6)\n"
+          "row startup_toggle_mismatch, met: 0 (at most 0) at tt sample 1\n",
+    "ss_cold": "wake ss_cold mismatch: t_wake_us=2.84..3.80(sigma 0.21)\nrow wake_time, met: 2.98 us (at most 5) at ss_cold\n",
+    "ff_hot": "wake ff_hot mismatch: t_wake_us=1.04..1.56(sigma 0.12)\nrow wake_time, met: 1.29 us (at most 5) at ff_hot\n",
+}
+
+
+def fake_run(outputs):
+    def run(command, log):
+        return outputs[command[command.index("--corner") + 1]]
+    return run
+
+
+def test_mismatch_record_passes_when_every_bench_printed(monkeypatch, tmp_path):
+    monkeypatch.setattr(records, "run", fake_run(GOOD))
+    monkeypatch.setattr(records, "RECORDS", tmp_path)
+    assert records.main(["mismatch"]) == 0
+    text = (tmp_path / "mismatch.rst").read_text()
+    assert "114.1..154.4(sigma 8.6)" in text and "FAILED" not in text
+
+
+def test_mismatch_record_keeps_a_failed_bench_and_fails(monkeypatch, tmp_path):
+    broken = dict(GOOD, ff_hot="wake ff_hot mismatch: the post of bench wake exited with 1: ValueError\n")
+    monkeypatch.setattr(records, "run", fake_run(broken))
+    monkeypatch.setattr(records, "RECORDS", tmp_path)
+    assert records.main(["mismatch"]) == 1
+    assert "FAILED" in (tmp_path / "mismatch.rst").read_text()
