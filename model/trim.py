@@ -48,3 +48,29 @@ def range_margin(low, high, target):
     if not 0 < low < high:
         raise ValueError(f"trim range {low!r} to {high!r} is not increasing")
     return min(100 * (target - low) / target, 100 * (high - target) / target)
+
+
+def production(measure, step, target, nominal=18):
+    """Production trim: measure at the nominal code, set the code the model's step gives, measure again.
+
+    step is the model's relative change of Rvi per code at the nominal code. Because the
+    current goes as 1/Rvi and Rvi falls linearly with the code, the code that meets the target
+    is nominal + (1 - I(nominal) / target) / step. Returns (code, runs).
+    """
+    if isinstance(step, bool) or not isinstance(step, (int, float)) or not math.isfinite(step) or step <= 0:
+        raise ValueError(f"trim step {step!r} is not a positive number")
+    if not 0 <= nominal <= TOP:
+        raise ValueError(f"nominal code {nominal} out of range")
+    runs = []
+
+    def run(code):
+        current = measure(code)
+        if not isinstance(current, (int, float)) or not math.isfinite(current) or current <= 0:
+            raise ValueError(f"code {code}: measured current {current!r} is not a positive number")
+        runs.append((code, current))
+        return current
+
+    first = run(nominal)
+    code = min(TOP, max(0, nominal + round((1 - first / target) / step)))
+    run(code)
+    return code, runs
