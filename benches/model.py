@@ -12,8 +12,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
-from model import equations, fit  # noqa: E402
+from mikab.netlist import restore_tc  # noqa: E402
 from mikab.waveform import crossing, read_wrdata  # noqa: E402
+from model import equations, fit  # noqa: E402
+from model_noise import block_noise  # noqa: E402
+from noise import SHEET  # noqa: E402
 
 # block runs for the fit, and the temperatures the prediction is checked at; five of the
 # eight checks fall between the fitted points
@@ -35,8 +38,14 @@ def block_parameters(ctx, samples=0):
     start = crossing(data["time"], data["v(en)"], VDD / 2)
     wake = fit.wake_parameters(data["time"], data["v(vbg)"], start)
 
+    sheet = SHEET.get(os.environ.get("SIGNOFF_RES", ""), 2000.0)
+    cells, _ = restore_tc(ctx.cells, fit.T_REF, ctx.card)
+    noise = block_noise(ctx.folder, ctx.header, cells, fit.T_REF, sheet, ctx.card, ref["vbg"], ref["nbias"])
+
     sigma = mismatch_sigmas(ctx, ref, samples) if samples else None
-    return fit.parameters(core, stage, ends, wake=wake, sigma=sigma, corner=os.environ.get("SIGNOFF_CORNER", "")), core, stage
+    params = fit.parameters(core, stage, ends, wake=wake, noise=noise, sigma=sigma,
+                            corner=os.environ.get("SIGNOFF_CORNER", ""))
+    return params, core, stage
 
 
 def mismatch_sigmas(ctx, ref, samples):
@@ -91,12 +100,14 @@ def main():
                   f"{difference:+.3f}%")
 
     fine = {name: [equations.output_current(t, code, params, name) for t in FINE_TEMPS] for name in equations.OUTPUTS}
+    freq, density = equations.output_noise_density(params)
     record = {"parameters": params, "code": code, "compare": compare, "temps_fine": list(FINE_TEMPS),
-              "model_fine": fine}
+              "model_fine": fine, "noise_freq": freq.tolist(), "noise_density": density.tolist()}
     (ctx.folder / "model.json").write_text(json.dumps(record, indent=1))
 
     print(f"trimmed_error_pct = {equations.trimmed_error(params, code, FINE_TEMPS):.4f}")
     print(f"wake_us = {equations.wake_time(params['wake']) * 1e6:.4f}")
+    print(f"noise_rms_na = {equations.noise_rms(freq, density) * 1e9:.4f}")
     print(f"agree_pct = {worst:.4f}")
     return 0
 

@@ -166,18 +166,26 @@ def output_noise_density(parameters, output="src0", code=18, temp=27.0):
 
 
 def noise_rms(freq, density, low=1.0, high=100e3):
-    """rms of a density (unit/rtHz) from low to high, trapezoids on the power density."""
+    """rms of a density (unit/rtHz) from low to high.
+
+    The power density is taken as a power law between grid points, as ngspice integrates
+    onoise_total, so that a 1/f spectrum on a coarse grid comes out exact.
+    """
     freq = np.asarray(freq, dtype=float)
     density = np.asarray(density, dtype=float)
     if freq.ndim != 1 or freq.shape != density.shape or len(freq) < 2:
         raise ValueError("frequency and density must be two lists of one length")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))) or np.any(density < 0):
-        raise ValueError("density holds nan, inf or a negative value")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))) or np.any(density <= 0) or np.any(freq <= 0):
+        raise ValueError("frequency or density holds nan, inf, zero or a negative value")
     if np.any(np.diff(freq) <= 0):
         raise ValueError("frequencies must rise")
     if freq[0] > low * 1.0001 or freq[-1] < high * 0.9999:
         raise ValueError(f"spectrum covers {freq[0]:g} to {freq[-1]:g} Hz, not {low:g} to {high:g} Hz")
     keep = (freq >= low * 0.9999) & (freq <= high * 1.0001)
-    power = density[keep] ** 2
-    band = freq[keep]
-    return float(math.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(band))))
+    freq, power = freq[keep], density[keep] ** 2
+    ratio = freq[1:] / freq[:-1]
+    exponent = np.log(power[1:] / power[:-1]) / np.log(ratio) + 1
+    flicker = np.abs(exponent) < 1e-9
+    safe = np.where(flicker, 1.0, exponent)
+    pieces = power[:-1] * freq[:-1] * np.where(flicker, np.log(ratio), (ratio ** safe - 1) / safe)
+    return float(math.sqrt(np.sum(pieces)))
