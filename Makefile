@@ -11,7 +11,7 @@ CONFIG := signoff/mikab.toml
 LAYOUT := signoff/mikab_bgr.toml
 LIMITS := signoff/mikab.limits.toml
 
-.PHONY: all deps gds extracted netlists sim test pytest signoff crossings mismatch schematic clean
+.PHONY: all deps gds extracted netlists sim test pytest signoff crossings mismatch schematic model-records clean
 
 all: netlists
 
@@ -65,6 +65,11 @@ schematic: deps netlists
 	$(PYTHON) -m mikab.restore --limits $(LIMITS) --out build/schematic/netlists \
 	  cells/mikab_bgr.spice+cells/mikab_startup.spice+cells/mikab_core.spice
 	$(PYTHON) -m mikab.records schematic
+
+# the error model at the three locked corners, 30 mismatch samples of its blocks each:
+# trimmed current over temperature, yield and noise, committed in doc/records/model.rst
+model-records: deps netlists
+	$(PYTHON) -m model.records
 
 clean:
 	rm -rf build

@@ -112,7 +112,7 @@ def stage_point(ctx, temp, code, vbg, nbias, vdd=1.8, seed=None):
     """Converter and mirror bank on a given vbg and nbias: vr, the pass device's current, the outputs."""
     params = {**code_bits(code), "vbg": vbg, "nbias": nbias}
     deck_body = body(ROOT / "benches" / "model_stage.sp", ROOT, params, supplied=ctx.cells)
-    probes = {"vr": "v(xvi.vr)", "ipass": "@m.xvi.xmpv.msky130_fd_pr__pfet_01v8[id]",
+    probes = {"vr": "v(xvi.vr)", "ladder": "v(xvi.t4)", "ipass": "@m.xvi.xmpv.msky130_fd_pr__pfet_01v8[id]",
               "src0": "i(vsense0)", "src1": "i(vsense1)", "snk0": "i(vsense2)", "snk1": "i(vsense3)"}
     tag = f"stage_t{temp:g}_code{code}" + (f"_seed{seed}" if seed else "")
     header = with_mismatch(ctx.header, seed) if seed else None
@@ -123,6 +123,10 @@ def stage_point(ctx, temp, code, vbg, nbias, vdd=1.8, seed=None):
         out[name] = abs(values[name])
     if not all(1e-6 < out[name] < 1e-4 for name in ("ipass", *OUTPUTS)):
         raise RuntimeError(f"converter block is not on at {temp:g} C, code {code}: {out}")
+    # res_xhigh_po allows a false operating point with the ladder below ground
+    if not 0 <= values["ladder"] < values["vr"] or abs(values["vr"] - vbg) > 0.05:
+        raise RuntimeError(f"converter block on a false operating point at {temp:g} C, code {code}: "
+                           f"vr {values['vr']:.4f} V, ladder top {values['ladder']:.4f} V, vbg {vbg:.4f} V")
     return out
 
 

@@ -50,7 +50,7 @@ def block_parameters(ctx, samples=0):
 
 def mismatch_sigmas(ctx, ref, samples):
     """Sigmas of vbg, OTA2's offset, Rvi and each mirror output from seeded block runs at 27 C."""
-    vbg, vos2, rvi, mirror = [], [], [], {name: [] for name in equations.OUTPUTS}
+    vbg, vos2, rvi, ratios = [], [], [], []
     for seed in range(1, samples + 1):
         core = blocks.core_point(ctx, fit.T_REF, VDD, seed=seed)
         vbg.append(core["vbg"])
@@ -58,12 +58,20 @@ def mismatch_sigmas(ctx, ref, samples):
         stage = blocks.stage_point(ctx, fit.T_REF, blocks.NOMINAL, ref["vbg"], ref["nbias"], VDD, seed=seed)
         vos2.append(stage["vr"] - stage["vbg"])
         rvi.append(stage["vr"] / stage["ipass"])
-        for name in equations.OUTPUTS:
-            mirror[name].append(stage[name] / (4 * stage["ipass"]))
+        ratios.append([stage[name] / (4 * stage["ipass"]) for name in equations.OUTPUTS])
+    ratios = np.array(ratios)
     spread = lambda values: float(np.std(values, ddof=1))  # noqa: E731
+
+    # MPV is the master of all four outputs and the sinks share their copy, so the mirror
+    # errors are split into the part common to the four and each output's own
+    common = ratios.mean(axis=1)
+    own = ratios / common[:, None]
+    names = equations.OUTPUTS
     return {"samples": samples, "vbg": spread(vbg), "vos2": spread(vos2),
             "rvi": spread(rvi) / float(np.mean(rvi)),
-            "mirror": {name: spread(values) / float(np.mean(values)) for name, values in mirror.items()}}
+            "mirror": {name: spread(ratios[:, k]) / float(np.mean(ratios[:, k])) for k, name in enumerate(names)},
+            "mirror_common": spread(common) / float(np.mean(common)),
+            "mirror_own": {name: spread(own[:, k]) for k, name in enumerate(names)}}
 
 
 def main():

@@ -12,8 +12,11 @@ Venable enable 0 pwl(0 0 2u 0 2.01u {vdd})
 Renable enable en 1k
 * enb comes from the reference's start-up in the whole circuit
 Venb enb 0 pwl(0 0 1u {vdd} 2u {vdd} 2.01u 0)
-Vvbg vbg 0 {vbg}
-Vnbias nbias 0 {nbias}
+* vbg and nbias rise after en as the core's do. With nbias at its level from the start,
+* OTA2 pulled vpg to ground as en rose, vr overshot to 1.76 V and the ladder could settle
+* on a false operating point in some mismatch samples.
+Vvbg vbg 0 pwl(0 0 2u 0 4u {vbg})
+Vnbias nbias 0 pwl(0 0 2u 0 4u {nbias})
 
 Etrim4 trim4 0 vdda 0 {trim4}
 Etrim3 trim3 0 vdda 0 {trim3}

@@ -6,7 +6,7 @@ alone: concrete cases were worked through it by reading and calculation, and eac
 could be shown is a row below (DR1 to DR9). A second reading of the plan and the
 specification raised two more cases (R1 and R2). Every row names the bench or test that
 covers it and its result now. Unless a row says otherwise, that result is from ``signoff run
-signoff/mikab.toml`` in the clean-clone run of ``.ci/run`` on commit f77c7c8, on the extracted
+signoff/mikab.toml`` in the clean-clone run of ``.ci/run`` on commit 0567367, on the extracted
 reference with the res_xhigh_po coefficient restored, at the corners tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low);
 the README gives the same rows on the schematic beside them. The layout plan had a review of
@@ -177,7 +177,8 @@ faults between the drawn block, its extraction and the benches.
        ``signoff/mikab_bgr.toml`` keeps DRC, LVS and one row of its own on Magic's extraction.
      - ``tests/test_extraction.py`` (the copy equals the extraction but for the res_xhigh_po
        lengths, at every corner): passes; every bench of the models configuration runs on the
-       copy, and every locked row but the model's is met there
+       copy, and every locked row is met there (the model's since the model bench, which runs
+       its block and whole-circuit runs on the same copies)
    * - DR11
      - A fault patched into a cell of the drawn block stops reaching the simulation once the
        extraction is simulated.

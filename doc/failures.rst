@@ -142,16 +142,19 @@ Mirror mismatch above the plan's budget
 ---------------------------------------
 
 *Seen.* Thirty mismatch samples of the whole circuit at tt (the wake bench in ``signoff
-run``) give a sigma over mean of 2.2 and 2.3% on the sourcing outputs and 2.8 and 3.0% on
-the sinking ones, against the plan's 1.5%.
+run``) give a sigma over mean of 2.4 and 2.2% on the sourcing outputs and 3.5 and 3.3% on
+the sinking ones, against the plan's 1.5%. These are on the extracted reference, in the
+clean-clone run of commit 0567367; the schematic gave 2.2 to 3.0% when this note was first
+written.
 
 *Cause.* MPV is a single W=12 L=2 unit, whose own current sigma of about 2% reaches all
 four outputs, and the sinking copy and its diode add about 2% more to the sinks. OTA2's
 degenerated input pair also has about 6 to 8 mV of offset sigma.
 
 *Fix.* None yet. The specification's row (sigma over mean at most 5%) is met with this
-spread, and the trim range keeps 10.2% beyond the process spread at ff_hot, about three
-sigma of the sinks. Larger units or a multi-unit MPV would cost gate capacitance on vpg and
+spread, and the trim range keeps 10.07% beyond the process spread at ff_hot. That is
+about three sigma of the sinks at ff_hot (the 100-sample record gives 8.9% there), but
+less than three sigma of the sinks at tt (10.0 to 10.4%). Larger units or a multi-unit MPV would cost gate capacitance on vpg and
 wake-up time.
 
 Output spikes after a supply dip and on every turn-off
@@ -268,3 +271,24 @@ and is within 40 mV of its level before vpg comes down, so the same sink does no
 *Fix.* None yet. The one change that meets 150% at sf costs 0.6 us of wake-up at ss_cold, the
 specification's main figure, for a spike that follows a supply collapse. The case stays open in
 ``signoff/pending`` (``supply_dip_peak``) with its best figure of 135% at sf.
+
+False operating point in the model's converter block
+----------------------------------------------------
+
+*Seen.* In the first model record (``make model-records``) one of the 30 mismatch samples of
+the converter block at ff_hot (seed 8) settled with the ladder's top at -0.89 V, the pass
+device at 8.7 uA and the outputs at 35 uA. The block accepted it, because it checked only that
+the currents lay between 1 and 100 uA, and the sigma of Rvi at ff_hot read 12.4% instead of
+about 0.7%.
+
+*Cause.* The block held vbg and nbias at their levels from t = 0. When en rose, OTA2, with
+its full tail current at once, pulled vpg to ground, and vr overshot to 1.76 V. Coming down
+from there, the res_xhigh_po ladder fell into the false solution described under false
+operating points above. It happened only in the HSPICE compatibility mode that signoff
+selects, which is how the benches run. In the whole circuit nbias and vbg rise with the core
+after en, and no such overshoot is seen.
+
+*Fix.* The block's vbg and nbias now ramp up after en, as the core's do, and every converter
+run fails unless the ladder's top lies between ground and vr and vr is within 50 mV of vbg.
+A first fix that ramped vbg alone still left seed 19 at ff_hot on the false solution; with
+both ramps vr no longer overshoots and that sample settles with the ladder's top at 0.16 V.

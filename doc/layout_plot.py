@@ -28,12 +28,10 @@ def main(source=ROOT / "build" / "gds" / "mikab_bgr.gds", target=ROOT / "doc" / 
         props.frame_color = colour
         props.dither_pattern = 1 if layer in OUTLINED else 5
         view.insert_layer(view.end_layers(), props)
-    props = lay.LayerPropertiesNode()
-    props.source = "70/5@1"
-    view.insert_layer(view.end_layers(), props)
+    # the pin labels sit side by side at the top edge and print over each other, so they are left out
     view.set_config("background-color", "#ffffff")
     view.zoom_fit()
-    view.save_image(str(target), 1400, 800)
+    view.save_image(str(target), 1050, 600)
     print(f"wrote {target.relative_to(ROOT)}")
 
 

@@ -26,8 +26,9 @@ The trim needs two measurements and no search, because the model knows the step.
    converter block gives directly. The current goes as 1/Rvi and Rvi falls linearly with
    the code, so the formula is exact for a linear ladder, and only the rounding is left.
 4. Set the code, wait 25 us and measure again to verify. The part passes when the
-   verified current is within half a step (about 0.9%) of 10 uA plus the tester's own
-   error.
+   verified current is within half a step of 10 uA plus the tester's own error. Half a step
+   of current is 0.75% at the low codes and 1.05% at the high ones, because the current
+   step grows as Rvi falls.
 
 For example, at tt the block gives 10.117 uA at code 18, and with s = 1.787% the code is
 18 + round(-1.17 / 1.787) = 17, which measures 9.939 uA.

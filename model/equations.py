@@ -152,9 +152,10 @@ def wake_time(parameters, band=0.01):
     return delay + tau * math.log(error0 / band)
 
 
-def output_noise_density(parameters, output="src0", code=18, temp=27.0):
-    """(frequencies, output current density in A/rtHz): the core's vbg noise through the
-    converter's gain, and the converter and mirror's own noise, added in power."""
+def output_noise_density(parameters):
+    """(frequencies, isrc0's current density in A/rtHz) at 27 C and code 18, where the blocks'
+    .noise runs are: the core's vbg noise through the converter's gain, and the converter and
+    mirror's own noise, added in power."""
     noise = parameters["noise"]
     freq = np.asarray(noise["freq"], dtype=float)
     vbg = np.asarray(noise["vbg"], dtype=float)

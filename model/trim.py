@@ -11,19 +11,24 @@ BITS = 5
 TOP = (1 << BITS) - 1
 
 
-def search(measure, target):
-    """Trim code nearest the target, and the (code, current) of every run made.
-
-    measure(code) returns the current at that code; it must be a finite positive number.
-    """
-    runs = []
-
+def recorder(measure, runs):
+    """measure, checked for a finite positive current and logged in runs as (code, current)."""
     def run(code):
         current = measure(code)
         if not isinstance(current, (int, float)) or not math.isfinite(current) or current <= 0:
             raise ValueError(f"code {code}: measured current {current!r} is not a positive number")
         runs.append((code, current))
         return current
+    return run
+
+
+def search(measure, target):
+    """Trim code nearest the target, and the (code, current) of every run made.
+
+    measure(code) returns the current at that code; it must be a finite positive number.
+    """
+    runs = []
+    run = recorder(measure, runs)
 
     code = 0
     below = None
@@ -62,13 +67,7 @@ def production(measure, step, target, nominal=18):
     if not 0 <= nominal <= TOP:
         raise ValueError(f"nominal code {nominal} out of range")
     runs = []
-
-    def run(code):
-        current = measure(code)
-        if not isinstance(current, (int, float)) or not math.isfinite(current) or current <= 0:
-            raise ValueError(f"code {code}: measured current {current!r} is not a positive number")
-        runs.append((code, current))
-        return current
+    run = recorder(measure, runs)
 
     first = run(nominal)
     code = min(TOP, max(0, nominal + round((1 - first / target) / step)))

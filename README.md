@@ -52,7 +52,9 @@ SPICE order of `mikab_bias`: `vdda vssa en trim4 trim3 trim2 trim1 trim0 isrc0 i
 ## Results
 
 The figures below come from one `signoff run signoff/mikab.toml`, the one that `.ci/run` made
-in a clean clone of commit f77c7c8 with an empty HOME (`build/signoff/mikab/spec/values.csv`).
+in a clean clone of commit 0567367 with an empty HOME (`build/signoff/mikab/spec/values.csv`).
+No cell has changed since. The model's row comes from the model bench, which was added later,
+and is repeated by every `signoff run` since.
 Every bench there simulates **the extracted layout** of the reference (Magic's extraction of
 `mikab_bgr`, with the res_xhigh_po coefficient restored, one copy a corner), with the
 converter and the mirror bank as schematics. Beside each figure, in brackets, is the same row
@@ -61,7 +63,7 @@ on **the schematic** of the same cells, restored the same way, from `make schema
 restored schematic of mikab_bgr in place of its extraction. There the core loop is opened at
 OTA1's instance, which agrees with the flat rule within one degree
 (`tests/test_loop_break.py`). Mismatch figures are from 30 fixed-seed samples at tt, on the
-extraction. The model is not built yet.
+extraction. The model's own figures are in the section on the model below.
 
 | row (specification) | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -81,7 +83,7 @@ extraction. The model is not built yet.
 | supply current, outputs excluded | at most 40 uA at tt | 35.4 uA (36.0 uA) | | | wake |
 | off-state current | at most 100 nA | 0.21 nA (0.13 nA) | 0.09 nA (0.05 nA) | 0.69 nA (0.65 nA) | wake |
 | output current noise, 1 Hz to 100 kHz | 10 nA stretch | 2.88 nA (2.88 nA) | | | noise |
-| model against transistors | at most 1% | not built | | | model |
+| model against transistors, trimmed current over -20 to 85 C | at most 1% | 0.028% | | | model |
 
 Rows of the project's own configuration, not of the specification: the largest output current
 of every start over its settled value, at most 150%.
@@ -105,9 +107,12 @@ failures).
 The drawn reference, `signoff run signoff/mikab_bgr.toml` in the same clean clone: no DRC error
 in either deck, LVS matched, area 11576 um² (129.66 by 89.28 um), and a core loop margin on
 Magic's plain extraction, without the resistor coefficient, of 75.7, 80.1 and 72.3 degrees at
-tt, ss_cold and ff_hot. Both planted faults were caught: a narrower start-up reference mirror
-(`kick_reference_width`) fails the wake-up row, and a pnp array with its middle vias left out
-(`pnp_middle_vias`) fails LVS.
+tt, ss_cold and ff_hot. The three planted faults were caught: a narrower start-up reference
+mirror (`kick_reference_width`) fails the wake-up row, a pnp array with its middle vias left out
+(`pnp_middle_vias`) fails LVS, and a unit strip missing from the MSB segment of the trim ladder
+(`ladder_segment_count`) bends the trim step that the model takes from codes 0 and 31, so the
+model row fails (1.67% at tt, run by hand with `signoff sim` on a patched copy before the
+fault was added).
 
 ![Layout of mikab_bgr](doc/mikab_bgr.png)
 
@@ -122,9 +127,55 @@ channel with the pins runs up between them.
 ![Trimmed output against temperature](doc/trim.png)
 
 The two plots above are drawn by `doc/plots.py` from the same clean-clone run, on the extracted
-reference. The outputs stay off until vpg comes down, overshoot by 8% at ff_hot, and settle
-within 1% well before 5 us; at ss_cold the sourcing outputs rise in two steps. The trim codes
+reference. The outputs stay off until vpg comes down and settle within 1% well before 5 us.
+The sourcing outputs rise in two steps at tt and ss_cold, and at ff_hot they spike to 108% of
+their settled value for about 10 ns on the way up. The trim codes
 found at 27 C are 17, 25 and 7 at tt, ss_cold and ff_hot.
+
+## Model
+
+`model/` is a Python model of the output current, its trim, spread, wake-up and noise. Each
+output is four times the converter current, and that is the core's output over Rvi:
+
+    I(T, code) = 4 (VEB1(T) + (R2/R1) dVEB(T) + Vos(T)) / Rvi(T, code) (1 + e_mirror(T))
+
+Every parameter comes from block simulations that the `model` bench (`benches/model.py`) runs
+at the corner it is given, on the same restored netlists as every other bench. The reference
+alone (`mikab_bgr`, extracted) is run at six temperatures from -20 to 85 C, and gives VEB1,
+dVEB, R2/R1 from the drops across R2b and R1 (which carry one current), and the core's offset.
+The converter with the mirror bank as its load runs on that vbg and nbias, and gives OTA2's
+offset, Rvi from vr over the pass device's current, the mirror errors, and Rvi at codes 0 and
+31, whose difference over 31 is the trim step. `.noise` of the two blocks, with the
+resistor-body twins, gives the noise, and the reference's wake transient gives its start-up
+time constant. The fits are physical: VEB follows VG0 - (VG0 - VEB(T0)) T/T0 - eta Ut ln(T/T0),
+dVEB is Ut ln N, and Rvi carries a tc1 and tc2.
+
+The bench then trims the model at 27 C, predicts every output at the trimmed code at eight
+temperatures from -20 to 85 C at 1.8 V (five of them between the fitted points), and runs the
+whole circuit at the same code and temperatures. At tt the model trims to code 17, as the trim
+bench's search does, and the largest difference is 0.028% (row model_agreement, at most 1%).
+The fit gives R2/R1 = 0.2500, VG0 = 1.135 V, eta = 2.90, ln N = 2.137 (N = 8.5 against the drawn
+8, which the base currents and the emitter resistance explain), a total offset of -0.05 mV, and
+Rvi of 368.5 kOhm at code 0 with a step of 4.98 kOhm, tc1 = -2.457e-3 /K and tc2 = 2.62e-6 /K².
+
+The model's wake-up time is 1.40 us at tt against 2.08 us on the transistors, because it takes
+the time constant from the reference alone and leaves out OTA2 bringing vpg down. Its noise is
+2.81 nA against the noise bench's 2.88 nA, because the converter block runs on a quiet nbias.
+Both are model figures and gate nothing.
+
+`make model-records` runs the model bench at the three corners with 30 seeded mismatch samples
+of each block, and writes `doc/records/model.rst`: the trimmed current on a 1 C grid at every
+corner, the yield over 10,000 model samples of mismatch and process spread against the
+specification's 5%, and the noise spectrum. There the model agrees with
+the transistors within 0.028, 0.042 and 0.068% at tt, ss_cold and ff_hot, its trimmed error on
+the 1 C grid is 1.57, 1.11 and 2.53%, and 99.95% of the 10,000 trimmed samples stay within 5%
+(44.2% untrimmed). The model's untrimmed spread at tt, three sigma of the worst output, is 9.33%
+against 10.42% on the transistors.
+
+The production trim (`model/trim.py`, `doc/trim.rst`) measures once at code 18, computes the
+code from the model's step and measures again. The trim bench runs it beside its own search at
+every corner, and a row of the project's own requires the two to land within one code. They
+give the same code at all three corners (17, 25 and 7).
 
 ## Running it
 
@@ -135,10 +186,11 @@ Two commands, from the project's root on a machine with the tools below:
 | `make sim` | the main job: the whole circuit at the typical corner (the wake bench), with the reference drawn, extracted and restored first |
 | `make test` | what CI runs: the Python tests, then `signoff run` whole on `signoff/mikab_bgr.toml` and `signoff/mikab.toml` |
 
-`bash .ci/run` does the same on a fresh machine and prints the open items first. Two records
-too long for CI are make targets whose results are committed in `doc/crossings.rst`:
+`bash .ci/run` does the same on a fresh machine and prints the open items first. Records too
+long for CI are make targets whose results are committed, in `doc/crossings.rst`:
 `make crossings` (each block's shortest bench at the crossings of process, supply and
-temperature) and `make mismatch` (100 samples). `make schematic` runs the whole circuit with
+temperature) and `make mismatch` (100 samples). `make model-records` writes the model's
+records in `doc/records/model.rst`. `make schematic` runs the whole circuit with
 the reference's schematic in place of its extraction, for the figures in brackets above.
 
 The project needs:
@@ -160,9 +212,9 @@ The project needs:
 |---|---|
 | `cells/` | one hand-written subcircuit a block: mikab_startup, mikab_core, mikab_ota, mikab_bgr, mikab_vi, mikab_mirror, mikab_bias |
 | `layout/` | the klayout.db scripts of the drawn reference: one a block, `mikab_bgr.py` placing and wiring the three, `devices.py` with the device primitives and `reader.py`, which reads every device size from the cell files |
-| `benches/` | ngspice decks, one a bench, and the command benches (trim, loop gain, input range, noise) that assemble their own decks |
+| `benches/` | ngspice decks, one a bench, and the command benches (trim, model, loop gain, input range, noise) that assemble their own decks; `blocks.py` and `model_noise.py` hold the block runs that the model and trim benches share |
 | `mikab/` | coefficient-restored netlists, the temperature check, deck assembly, the waveform measurements and the records outside CI |
-| `model/` | the trim procedure |
+| `model/` | the error model (`equations.py`), its fit to the block runs (`fit.py`), the trim search and the production trim (`trim.py`), and the model records (`records.py`) |
 | `signoff/` | the specification's limits (a copy of the locked file), the two configurations and the open items |
 | `crossings/` | the corners of the crossing record, a configuration that CI does not run |
 | `tests/` | pytest tests of every measurement and netlist step; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
