@@ -153,7 +153,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below is from the ``signoff run signoff/mikab.toml`` that ``.ci/run`` made in a
-clean clone of commit 0567367. The rows judged by the specification are in its
+clean clone of commit 527dc8e. The rows judged by the specification are in its
 ``spec/values.csv``, and the other figures are from the logs of the named testbench in the same
 run (``spec/BENCH/CORNER/``). Every testbench simulates **the extracted layout** of
 ``mikab_bgr`` (Magic's extraction, with the res_xhigh_po temperature coefficient restored at
@@ -470,7 +470,7 @@ enters the 1% band around its settled value and stays there. The sourcing output
 .. figure:: wake.png
 
    Output current after ``en`` rises at the three corners, code 18, extracted reference
-   (wake testbench of the signoff run of commit 0567367). The vertical line is 5 us.
+   (wake testbench of the signoff run of commit 527dc8e). The vertical line is 5 us.
 
 The outputs stay off until ``vpg`` comes down. The sourcing outputs pass 1 uA 0.48, 0.75 and
 1.53 us after ``en`` at ff_hot, tt and ss_cold, and the sinking ones 0.70, 1.08 and 2.18 us.
@@ -497,27 +497,29 @@ computes the code from the model's trim step, sets it and measures again. The pr
 formula and a worked example are in the trim page (``doc/trim.rst``).
 
 The trimmed figures of this datasheet come from the trim testbench's successive-approximation
-search on the transistors, one bit a run. The production procedure is checked against that
-search at every corner by a row of the project's own (``trim_procedure``, within one code),
-which was added after commit 0567367, so its figures are on the trim page and not here.
+search on the transistors, one bit a run. The same testbench runs the production procedure
+beside it at every corner, and a row of the project's own (``trim_procedure``) requires the
+two to land within one code. In the run named here they land on the same code at all three
+corners (17, 25 and 7), with a model step of 1.787, 1.786 and 1.787% of Rvi per code.
 
 .. figure:: trim.png
 
    Trimmed isrc0 against temperature at each supply (triangles 1.62 and 1.98 V, circles and
    line 1.8 V), at the code found at 27 C, extracted reference (trim testbench of the signoff
-   run of commit 0567367). Solid grey lines are +-5%, dotted ones +-3%. The model's curve at
-   tt and the transistor points it is checked against come from the model testbench's record
-   (``spec/model/tt/model.json``), and are left out when the run has none.
+   run of commit 527dc8e). Solid grey lines are +-5%, dotted ones +-3%. The model's curve at
+   tt (dotted, a model figure) and the transistor points it is checked against (crosses) come
+   from the model testbench's record in the same run (``spec/model/tt/model.json``).
 
 .. figure:: trim_code.png
 
-   isrc0 against the trim code at 27 C and 1.8 V, every code that the search visited plus
-   codes 0 and 31, extracted reference (trim testbench of the signoff run of commit 0567367).
-   The dashed lines are the ideal ladder, I(code) = I(a) (1.33 - 0.56 a/31) / (1.33 - 0.56
-   code/31), through the visited code a nearest 18. The ringed points are the codes found.
+   isrc0 against the trim code at 27 C and 1.8 V, every code that the search and the
+   production procedure measured plus codes 0 and 31, extracted reference (trim testbench of
+   the signoff run of commit 527dc8e). The dashed lines are the ideal ladder, I(code) =
+   I(18) (1.33 - 0.56 18/31) / (1.33 - 0.56 code/31), through the nominal code. The ringed
+   points are the codes found.
 
-The ladder follows the ideal line closely. At tt, where the line passes through code 18, the
-points lie within -0.22% (code 31) and +0.14% (code 0) of it. The search visits adjacent codes
+The ladder follows the ideal line closely. At every corner the points lie within -0.23%
+(code 31) and +0.14% (code 0) of it. The search visits adjacent codes
 only next to the code it finds, and the steps measured there are:
 
 .. list-table::
@@ -549,15 +551,15 @@ Noise and mismatch
 
 .. figure:: noise.png
 
-   Output current noise density of isrc0 at tt and code 18, from the model testbench's record
-   (``spec/model/tt/model.json``), with the integrated figure of the noise testbench on the
-   extracted reference (signoff run of commit 0567367) for comparison. The shaded band is
-   1 Hz to 100 kHz. The model's curve is left out when the run has no model record.
+   Output current noise density of isrc0 at tt and code 18, a model figure from the model
+   testbench's record (``spec/model/tt/model.json``) in the signoff run of commit 527dc8e,
+   with the integrated figure of the noise testbench on the extracted reference in the same
+   run for comparison. The shaded band is 1 Hz to 100 kHz.
 
 .. figure:: spread.png
 
    Untrimmed outputs at code 18 of the 30 mismatch samples at tt, extracted reference (wake
-   testbench of the signoff run of commit 0567367). The red bars are the outputs without
+   testbench of the signoff run of commit 527dc8e). The red bars are the outputs without
    mismatch, and the black bars the mean and three sigma of each output.
 
 Beyond the three corners

@@ -6,7 +6,7 @@ alone: concrete cases were worked through it by reading and calculation, and eac
 could be shown is a row below (DR1 to DR9). A second reading of the plan and the
 specification raised two more cases (R1 and R2). Every row names the bench or test that
 covers it and its result now. Unless a row says otherwise, that result is from ``signoff run
-signoff/mikab.toml`` in the clean-clone run of ``.ci/run`` on commit 0567367, on the extracted
+signoff/mikab.toml`` in the clean-clone run of ``.ci/run`` on commit 527dc8e, on the extracted
 reference with the res_xhigh_po coefficient restored, at the corners tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low);
 the README gives the same rows on the schematic beside them. The layout plan had a review of

@@ -56,8 +56,8 @@ ff_hot      11.888               7       7 (9.929 uA)       0
 ==========  ===================  ======  =================  ===========
 
 The figures are from the trim bench's log (``spec/trim/CORNER/command.log``) of
-``signoff run signoff/mikab.toml``, on the extracted reference, as ``.ci/run`` makes it on
-the commit that added this page.
+``signoff run signoff/mikab.toml``, on the extracted reference, that ``.ci/run`` made in a
+clean clone of commit 527dc8e.
 
 The procedure leans on the ladder being linear. A wrong strip count in one segment would
 bend it, and the procedure would then land a code or more off. The ``ladder_segment_count``

@@ -51,10 +51,12 @@ SPICE order of `mikab_bias`: `vdda vssa en trim4 trim3 trim2 trim1 trim0 isrc0 i
 
 ## Results
 
+The datasheet (`doc/datasheet.rst`) gathers these figures with the pins, conditions,
+timing, trim and layout.
+
 The figures below come from one `signoff run signoff/mikab.toml`, the one that `.ci/run` made
-in a clean clone of commit 0567367 with an empty HOME (`build/signoff/mikab/spec/values.csv`).
-No cell has changed since. The model's row comes from the model bench, which was added later,
-and is repeated by every `signoff run` since.
+in a clean clone of commit 527dc8e with an empty HOME (`build/signoff/mikab/spec/values.csv`).
+That run also made the model's row, from the model bench.
 Every bench there simulates **the extracted layout** of the reference (Magic's extraction of
 `mikab_bgr`, with the res_xhigh_po coefficient restored, one copy a corner), with the
 converter and the mirror bank as schematics. Beside each figure, in brackets, is the same row
@@ -86,13 +88,15 @@ extraction. The model's own figures are in the section on the model below.
 | model against transistors, trimmed current over -20 to 85 C | at most 1% | 0.028% | | | model |
 
 Rows of the project's own configuration, not of the specification: the largest output current
-of every start over its settled value, at most 150%.
+of every start over its settled value, at most 150%, and the production trim's code against
+the trim bench's search, at most one code apart.
 
 | row (project) | bound | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | peak after en rises | 150% | 100.1% (103.3%) | 100.1% (100.3%) | 107.8% (106.0%) | wake |
 | peak of any start of the toggle bench | 150% | 106.0% (112.5%) | 100.2% (113.0%) | 104.2% (108.9%) | toggle |
 | peak after a 1 us supply ramp | 150% | 133.5% (117.5%) | 102.7% (117.6%) | 132.4% (119.0%) | ramp_fast |
+| production trim against the search, codes apart | 1 | 0 | 0 | 0 | trim |
 
 The wake-up misses the 2 us stretch goal at tt and ss_cold, and the trimmed error meets the 3%
 stretch goal. The noise figure includes the thermal noise of the res_xhigh_po bodies, which
@@ -111,8 +115,7 @@ tt, ss_cold and ff_hot. The three planted faults were caught: a narrower start-u
 mirror (`kick_reference_width`) fails the wake-up row, a pnp array with its middle vias left out
 (`pnp_middle_vias`) fails LVS, and a unit strip missing from the MSB segment of the trim ladder
 (`ladder_segment_count`) bends the trim step that the model takes from codes 0 and 31, so the
-model row fails (1.67% at tt, run by hand with `signoff sim` on a patched copy before the
-fault was added).
+model row fails.
 
 ![Layout of mikab_bgr](doc/mikab_bgr.png)
 
@@ -218,7 +221,7 @@ The project needs:
 | `signoff/` | the specification's limits (a copy of the locked file), the two configurations and the open items |
 | `crossings/` | the corners of the crossing record, a configuration that CI does not run |
 | `tests/` | pytest tests of every measurement and netlist step; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
-| `doc/` | the design review table, the design failures, the crossing, mismatch and schematic records (`doc/records/`, written by `mikab/records.py`), and the plots in this file, which `doc/plots.py` (from a finished run) and `doc/layout_plot.py` (from the GDS) generate |
+| `doc/` | the datasheet (`datasheet.rst`), the trim procedure (`trim.rst`), the design review table, the design failures, the crossing, mismatch, schematic and model records (`doc/records/`, written by `mikab/records.py` and `model/records.py`), and the plots, which `doc/plots.py` (from a finished run) and `doc/layout_plot.py` (from the GDS) generate |
 
 ## Simulation notes
 
