@@ -102,6 +102,9 @@ def core_point(ctx, temp, vdd=1.8, seed=None, waveform=False):
     extra = ["set wr_vecnames", "set wr_singlescale", "wrdata wake.dat v(en) v(vbg)"] if waveform else []
     values = simulate(ctx, f"Mikab reference block at {temp:g} C", deck_body, core_probes(ctx.cells), temp, vdd,
                       tag, header, extra)
+    # the off state sits near 0 V and a false operating point far above
+    if not all(0.4 < values[name] < 1.0 for name in ("vbg", "nbias", "ea")) or not values["eb"] < values["ea"]:
+        raise RuntimeError(f"reference block is not on at {temp:g} C: {values}")
     values["temp"] = temp
     if waveform:
         values["waveform"] = str(ctx.folder / tag / "wake.dat")

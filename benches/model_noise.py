@@ -80,6 +80,20 @@ def check_grid(freq):
                          f"not {len(expected)} from {LOW:g} to {HIGH:g} Hz")
 
 
+def check_gain(gain, vbg, current, tolerance=0.2):
+    """The transconductance from vbg to isrc0, which must match the settled current over vbg.
+
+    The output is 4 vbg / Rvi to within OTA2's offset, so gain * vbg / current is close to 1;
+    a DC sweep that fell onto another state would read far from it.
+    """
+    if not gain > 0 or not vbg > 0 or not current > 0:
+        raise RuntimeError(f"transconductance {gain:g} A/V at vbg {vbg:g} V and {current:g} A")
+    ratio = gain * vbg / current
+    if abs(ratio - 1) > tolerance:
+        raise RuntimeError(f"transconductance {gain:g} A/V is {ratio:.3f} times the settled current over vbg")
+    return gain
+
+
 def density_at(freq, density, at):
     """Density at one frequency inside the grid, interpolated on log scales."""
     freq = np.asarray(freq, dtype=float)
@@ -134,10 +148,8 @@ def block_noise(folder, header, cells, temp, sheet, card, vbg, nbias, code=18):
     params = {**code_bits(code), "vbg": vbg, "nbias": nbias}
     stdout, stage_freq, stage, _ = noise_run(folder / f"stage_noise_t{temp:g}_code{code}", header, cells, temp, sheet,
                                              card, STAGE_DECK, params)
-    outputs_on(stdout)
-    gain = printed(stdout, "gain")
-    if gain <= 0:
-        raise RuntimeError(f"transconductance from vbg to isrc0 is {gain:g} A/V")
+    currents = outputs_on(stdout)
+    gain = check_gain(printed(stdout, "gain"), vbg, currents["src0"])
     if not np.array_equal(freq, stage_freq):
         raise RuntimeError("the two noise runs gave different frequency grids")
 

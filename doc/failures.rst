@@ -284,11 +284,20 @@ about 0.7%.
 *Cause.* The block held vbg and nbias at their levels from t = 0. When en rose, OTA2, with
 its full tail current at once, pulled vpg to ground, and vr overshot to 1.76 V. Coming down
 from there, the res_xhigh_po ladder fell into the false solution described under false
-operating points above. It happened only in the HSPICE compatibility mode that signoff
-selects, which is how the benches run. In the whole circuit nbias and vbg rise with the core
+operating points above. Seed 19 at ff_hot, rerun from its own deck, settled normally in plain
+ngspice and on the false solution in the HSPICE compatibility mode that signoff selects,
+which is how the benches run. In the whole circuit nbias and vbg rise with the core
 after en, and no such overshoot is seen.
 
 *Fix.* The block's vbg and nbias now ramp up after en, as the core's do, and every converter
 run fails unless the ladder's top lies between ground and vr and vr is within 50 mV of vbg.
 A first fix that ramped vbg alone still left seed 19 at ff_hot on the false solution; with
 both ramps vr no longer overshoots and that sample settles with the ladder's top at 0.16 V.
+The record was then made again (``make model-records``, ``doc/records/model.rst``): every
+one of the 30 samples at each corner passed the check, and the sigma of Rvi reads 0.68% at
+all three corners.
+
+The noise run of the same block (``benches/model_stage_noise.sp``) still settles from
+quiet sources held from t = 0, because its operating point needs their DC values. It is
+guarded instead: its outputs must lie between 5 and 20 uA, and its transconductance from
+vbg must agree with the settled current over vbg within 20%.

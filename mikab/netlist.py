@@ -369,7 +369,11 @@ def add_body_noise(text, temp, sheet, card, scale=1e4):
         lengths = [t.split("=", 1)[1] for t in tokens if t.lower().startswith("l=")]
         if width is None or len(lengths) != 1:
             raise ValueError(f"res_xhigh_po size not understood: {line}")
-        value = body_resistance(_drawn_length(lengths[0], card), width, sheet, card)
+        # the length as written, so a copy restored for its temperature gets a twin of the same body
+        written = lengths[0][1:-1] if lengths[0].startswith("{") and lengths[0].endswith("}") else lengths[0]
+        if not written.strip():
+            raise ValueError(f"res_xhigh_po length not understood: {line}")
+        value = body_resistance(written, width, sheet, card)
         hot = (scale - 1) * (temp + BOLTZMANN_ZERO)
         out.append(f"rnoise_{tokens[0]} {tokens[1]} {tokens[2]} {{{scale:g}*{value}}} dtemp={hot:.6g}")
         count += 1

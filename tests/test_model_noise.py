@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model_noise import check_grid, density_at, frequency_grid, printed, read_spectrum  # noqa: E402
+from model_noise import check_gain, check_grid, density_at, frequency_grid, printed, read_spectrum  # noqa: E402
 from model.equations import noise_rms as band_rms, output_noise_density  # noqa: E402
 
 from mikab.deck import outputs_on  # noqa: E402
@@ -156,3 +156,11 @@ def test_rms_refuses_a_bad_density(bad):
 def test_spectra_of_different_lengths_fail():
     with pytest.raises(ValueError):
         combine(np.ones(101), np.ones(100), 1e-5)
+
+
+def test_gain_against_the_settled_current():
+    # the stage run at tt: 14.35 uS at vbg 0.70555 V and 10.116 uA
+    assert check_gain(14.35e-6, 0.70555, 10.116e-6) == 14.35e-6
+    for gain in (2 * 14.35e-6, 14.35e-6 / 2, -14.35e-6, 0.0):
+        with pytest.raises(RuntimeError):
+            check_gain(gain, 0.70555, 10.116e-6)

@@ -122,6 +122,19 @@ def test_body_noise_twins():
     assert float(parts[4].split("=")[1]) == pytest.approx(9999 * 300.15, rel=1e-6)
 
 
+def test_body_noise_follows_the_restored_length():
+    from mikab.netlist import add_body_noise, restore_tc
+    for temp in (-20, 85):
+        restored, _ = restore_tc(CELL, temp, CARD)
+        text, _ = add_body_noise(restored, temp, 2000, CARD)
+        twin = next(l for l in text.splitlines() if l.startswith("rnoise_xr1"))
+        sheet = {"sw_sky130_fd_pr__res_xhigh_po_rs": 2000}
+        dt = temp - CARD.tnom
+        factor = 1 + eval(CARD.tc1, sheet) * dt + float(CARD.tc2) * dt * dt
+        assert eval(twin.split()[3].strip("{}"), sheet) == pytest.approx(1e4 * 147.08e3 * factor, rel=1e-3)
+        assert factor < 0.9 if temp == 85 else factor > 1.1
+
+
 def test_body_noise_needs_size():
     from mikab.netlist import add_body_noise
     with pytest.raises(ValueError):
