@@ -5,7 +5,7 @@ PYTHON ?= python3
 # one thread for every ngspice run
 export OMP_NUM_THREADS := 1
 PYTHON_EXE ?= python3
-LEAVES := $(addprefix cells/mikab_,$(addsuffix .spice,startup core ota mirror))
+LEAVES := $(addprefix cells/mikab_,$(addsuffix .spice,qualifier uvlo startup core ota ready mirror))
 CELLS := $(LEAVES) cells/mikab_vi.spice
 CONFIG := signoff/mikab.toml
 LAYOUT := signoff/mikab_bgr.toml
@@ -23,7 +23,8 @@ deps:
 
 # drawn reference, from the layout scripts and the cell files they read
 gds: build/gds/mikab_bgr.gds
-build/gds/mikab_bgr.gds: layout/*.py cells/mikab_startup.spice cells/mikab_core.spice cells/mikab_ota.spice
+build/gds/mikab_bgr.gds: layout/*.py cells/mikab_qualifier.spice cells/mikab_uvlo.spice cells/mikab_startup.spice \
+  cells/mikab_core.spice cells/mikab_ota.spice cells/mikab_ready.spice
 	$(PYTHON_EXE) layout/mikab_bgr.py
 
 # Magic's flat extraction of the drawn reference
@@ -63,7 +64,7 @@ mismatch: deps netlists
 # the bundle because mikab_vi's copy already defines it
 schematic: deps netlists
 	$(PYTHON) -m mikab.restore --limits $(LIMITS) --out build/schematic/netlists \
-	  cells/mikab_bgr.spice+cells/mikab_startup.spice+cells/mikab_core.spice
+	  cells/mikab_bgr.spice+cells/mikab_qualifier.spice+cells/mikab_uvlo.spice+cells/mikab_startup.spice+cells/mikab_core.spice+cells/mikab_ready.spice
 	$(PYTHON) -m mikab.records schematic
 
 # the error model at the three locked corners, 30 mismatch samples of its blocks each:

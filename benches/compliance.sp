@@ -18,7 +18,8 @@ Rtrim2 0 trim2 1k
 Rtrim1 vdda trim1 1k
 Rtrim0 0 trim0 1k
 
-Xdut vdda 0 en trim4 trim3 trim2 trim1 trim0 isrc0 isrc1 isnk0 isnk1 mikab_bias
+Xdut vdda 0 en trim4 trim3 trim2 trim1 trim0 isrc0 isrc1 isnk0 isnk1 ready mikab_bias
+Cready ready 0 50f
 
 Vsense0 isrc0 oset 0
 Vsense1 isrc1 oset 0

@@ -13,7 +13,8 @@ Rtrim2 drive2 trim2 1k
 Rtrim1 drive1 trim1 1k
 Rtrim0 drive0 trim0 1k
 
-Xdut vdda 0 en trim4 trim3 trim2 trim1 trim0 isrc0 isrc1 isnk0 isnk1 mikab_bias
+Xdut vdda 0 en trim4 trim3 trim2 trim1 trim0 isrc0 isrc1 isnk0 isnk1 ready mikab_bias
+Cready ready 0 50f
 
 * mid-rail follows the bench's supply source, not the block's pin
 Emid mid 0 supply 0 0.5

@@ -7,7 +7,8 @@ Rsupply supply vdda 1
 Venable enable 0 pwl(0 0 2u 0 2.01u {vdd})
 Renable enable en 1k
 
-Xref vdda 0 en enb vbg nbias vpg vng mikab_bgr
+Xref vdda 0 en enq enb vbg nbias vpg vng ready mikab_bgr
+Cready ready 0 50f
 
 * wiring that the whole circuit hangs on vbg and nbias
 Cvbg vbg 0 30f

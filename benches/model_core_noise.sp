@@ -7,7 +7,8 @@ Vsupply supply 0 dc {vdd} ac 1 pwl(0 0 1u {vdd})
 Rsupply supply vdda 1
 Renable vdda en 1k
 
-Xref vdda 0 en enb vbg nbias vpg vng mikab_bgr
+Xref vdda 0 en enq enb vbg nbias vpg vng ready mikab_bgr
+Cready ready 0 50f
 
 * wiring that the whole circuit hangs on vbg and nbias
 Cvbg vbg 0 30f

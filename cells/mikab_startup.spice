@@ -1,22 +1,5 @@
 * Mikab start-up, kicks and off-state clamps
-.subckt mikab_startup vdda vssa en enb pg nbias vpg vng
-
-* supply-rise reset
-* With en tied high, a supply that drops to 0 V for a few us leaves nbias, vng and vnc near
-* their on levels, and on its return the outputs spiked to 2.5 to 3.5 times I0. A fast rise
-* couples into rise and holds enb high from about 1 V until 0.15 to 0.8 us past the top of a
-* 1 us ramp, so every clamp resets the block first. A 1 ms ramp (ramp_slow) does not trip it,
-* and does not need to.
-xrisec rise vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, 0.8 us with xriser at tt
-xriser rise vssa vssa sky130_fd_pr__res_xhigh_po_0p35 l=135 $ 1 MOhm, rise sits at vssa once the supply is steady
-xreadyp ready rise vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, low threshold
-xreadyn ready rise vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, low threshold
-
-* enable gate, enb = not (en and ready)
-xenbp enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ L=0.5 logic keeps leakage out of the off-state budget
-xenbr enb ready vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ L=0.5 logic
-xenbn enb en stack vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 logic
-xenbs stack ready vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 logic
+.subckt mikab_startup vdda vssa enb pg nbias vpg vng
 
 * enable inverter
 xenpp enp enb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ L=0.5 logic
