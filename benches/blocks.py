@@ -16,12 +16,13 @@ sys.path.insert(0, str(ROOT))
 from mikab import temperature  # noqa: E402
 from mikab.deck import PRINT_TEMPERATURE, body, from_signoff, run, set_conditions  # noqa: E402
 from mikab.netlist import read_card, restore_tc  # noqa: E402
+from mikab.post import wake_figures  # noqa: E402
 from mikab.waveform import read_wrdata, window_mean  # noqa: E402
 
 OUTPUTS = ("src0", "src1", "snk0", "snk1")
 NOMINAL = 18
 SETTLE = 22e-6
-# the probe is read at the end of the run, well after the 2 us en edge
+# the probe is read at the end of the run, well after the en edge (2 us, or 4 us for the reference)
 AT = 21.9e-6
 
 
@@ -97,7 +98,7 @@ def core_probes(cells):
 def core_point(ctx, temp, vdd=1.8, seed=None, waveform=False):
     """The reference alone: vbg, the emitters and the R2b, R1 taps, settled."""
     deck_body = body(ROOT / "benches" / "model_core.sp", ROOT, supplied=ctx.cells)
-    tag = f"core_t{temp:g}" + (f"_seed{seed}" if seed else "")
+    tag = f"core_t{temp:g}" + (f"_seed{seed}" if seed else "") + (f"_wake_v{vdd:g}" if waveform else "")
     header = with_mismatch(ctx.header, seed) if seed else None
     extra = ["set wr_vecnames", "set wr_singlescale", "wrdata wake.dat v(en) v(vbg)"] if waveform else []
     values = simulate(ctx, f"Mikab reference block at {temp:g} C", deck_body, core_probes(ctx.cells), temp, vdd,
@@ -111,17 +112,23 @@ def core_point(ctx, temp, vdd=1.8, seed=None, waveform=False):
     return values
 
 
-def stage_point(ctx, temp, code, vbg, nbias, vdd=1.8, seed=None):
-    """Converter and mirror bank on a given vbg and nbias: vr, the pass device's current, the outputs."""
-    params = {**code_bits(code), "vbg": vbg, "nbias": nbias}
+def stage_point(ctx, temp, code, vbg, nbias, vdd=1.8, seed=None, ramp=None):
+    """Converter and mirror bank on a given vbg and nbias: vr, the pass device's current, the outputs.
+
+    With ramp (s), vbg and nbias rise in that time as en rises, and isrc0's waveform is kept.
+    """
+    params = {**code_bits(code), "vbg": vbg, "nbias": nbias, **({"ramp": ramp} if ramp else {})}
     deck_body = body(ROOT / "benches" / "model_stage.sp", ROOT, params, supplied=ctx.cells)
     probes = {"vr": "v(xvi.vr)", "ladder": "v(xvi.t4)", "ipass": "@m.xvi.xmpv.msky130_fd_pr__pfet_01v8[id]",
               "src0": "i(vsense0)", "src1": "i(vsense1)", "snk0": "i(vsense2)", "snk1": "i(vsense3)"}
-    tag = f"stage_t{temp:g}_code{code}" + (f"_seed{seed}" if seed else "")
+    tag = f"stage_t{temp:g}_code{code}" + (f"_seed{seed}" if seed else "") + (f"_ramp{ramp:g}" if ramp else "")
     header = with_mismatch(ctx.header, seed) if seed else None
+    extra = ["set wr_vecnames", "set wr_singlescale", "wrdata wake.dat v(en) i(vsense0)"] if ramp else []
     values = simulate(ctx, f"Mikab converter block at {temp:g} C, code {code}", deck_body, probes, temp, vdd,
-                      tag, header, saves=[probes["ipass"]])
+                      tag, header, extra, saves=[probes["ipass"], "v(en)", "i(vsense0)"] if ramp else [probes["ipass"]])
     out = {"temp": temp, "code": code, "vbg": vbg, "vr": values["vr"], "ipass": abs(values["ipass"])}
+    if ramp:
+        out["waveform"] = str(ctx.folder / tag / "wake.dat")
     for name in OUTPUTS:
         out[name] = abs(values[name])
     if not all(1e-6 < out[name] < 1e-4 for name in ("ipass", *OUTPUTS)):
@@ -131,6 +138,26 @@ def stage_point(ctx, temp, code, vbg, nbias, vdd=1.8, seed=None):
         raise RuntimeError(f"converter block on a false operating point at {temp:g} C, code {code}: "
                            f"vr {values['vr']:.4f} V, ladder top {values['ladder']:.4f} V, vbg {vbg:.4f} V")
     return out
+
+
+def circuit_wake(ctx, temp, vdd):
+    """The whole circuit's wake-up time (s) at code 18 from the wake bench's deck, as its post reads it."""
+    netlist, _ = restore_tc(ctx.cells, temp, ctx.card)
+    deck = "\n".join([
+        f"Mikab wake-up at {temp:g} C, {vdd:g} V",
+        set_conditions(ctx.header, temp, vdd),
+        netlist,
+        body(ROOT / "benches" / "wake.sp", ROOT, supplied=ctx.cells),
+        ".end",
+    ])
+    tag = f"wake_t{temp:g}_v{vdd:g}"
+    stdout = run(deck, ctx.folder / tag, "wake")
+    temperature.check(stdout, netlist, temp, sweep=True)
+    lines = wake_figures(read_wrdata(ctx.folder / tag / "wake.dat"), vdd)
+    found = [line.split(" = ")[1] for line in lines if line.startswith("t_wake_us = ")]
+    if len(found) != 1:
+        raise RuntimeError(f"the whole circuit did not settle at {temp:g} C: {lines}")
+    return float(found[0]) * 1e-6
 
 
 def circuit_point(ctx, code, temp, vdd, log=print):

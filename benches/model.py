@@ -24,19 +24,18 @@ FIT_TEMPS = (-20, 0, 27, 45, 65, 85)
 CHECK_TEMPS = (-20, -5, 10, 27, 40, 55, 70, 85)
 FINE_TEMPS = tuple(range(-20, 86, 5))
 VDD = 1.8
+STAGE_RAMP = 0.2e-6
 
 
 def block_parameters(ctx, samples=0):
     """The model's parameters at the context's corner, from its block runs."""
-    core = [blocks.core_point(ctx, t, VDD, waveform=(t == fit.T_REF)) for t in FIT_TEMPS]
+    core = [blocks.core_point(ctx, t, VDD) for t in FIT_TEMPS]
     at = {row["temp"]: row for row in core}
     stage = [blocks.stage_point(ctx, t, blocks.NOMINAL, at[t]["vbg"], at[t]["nbias"], VDD) for t in FIT_TEMPS]
     ref = at[fit.T_REF]
     ends = [blocks.stage_point(ctx, fit.T_REF, code, ref["vbg"], ref["nbias"], VDD) for code in (0, equations.TOP)]
 
-    data = read_wrdata(ref["waveform"])
-    start = crossing(data["time"], data["v(en)"], VDD / 2)
-    wake = fit.wake_parameters(data["time"], data["v(vbg)"], start)
+    wake = wake_parameters(ctx)
 
     sheet = SHEET.get(os.environ.get("SIGNOFF_RES", ""), 2000.0)
     cells, _ = restore_tc(ctx.cells, fit.T_REF, ctx.card)
@@ -46,6 +45,25 @@ def block_parameters(ctx, samples=0):
     params = fit.parameters(core, stage, ends, wake=wake, noise=noise, sigma=sigma,
                             corner=os.environ.get("SIGNOFF_CORNER", ""))
     return params, core, stage
+
+
+def wake_parameters(ctx):
+    """Settling of the reference's vbg and of the converter's output after en, at the corner's own
+    temperature and supply, where the wake bench runs. The converter's vbg and nbias arrive in
+    0.2 us, so its run holds the converter loop's own settling and little of the core's."""
+    temp, vdd = corner_conditions()
+    core = blocks.core_point(ctx, temp, vdd, waveform=True)
+    stage = blocks.stage_point(ctx, temp, blocks.NOMINAL, core["vbg"], core["nbias"], vdd, ramp=STAGE_RAMP)
+    found = {}
+    for part, row, column in (("core", core, "v(vbg)"), ("converter", stage, "i(vsense0)")):
+        data = read_wrdata(row["waveform"])
+        start = crossing(data["time"], data["v(en)"], vdd / 2)
+        found[part] = fit.wake_parameters(data["time"], np.abs(data[column]), start)
+    return found
+
+
+def corner_conditions():
+    return float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
 
 
 def mismatch_sigmas(ctx, ref, samples):
@@ -114,7 +132,14 @@ def main():
     (ctx.folder / "model.json").write_text(json.dumps(record, indent=1))
 
     print(f"trimmed_error_pct = {equations.trimmed_error(params, code, FINE_TEMPS):.4f}")
-    print(f"wake_us = {equations.wake_time(params['wake']) * 1e6:.4f}")
+    temp, vdd = corner_conditions()
+    model_wake = equations.output_wake_time(params["wake"])
+    circuit_wake = blocks.circuit_wake(ctx, temp, vdd)
+    print(f"* wake-up at {temp:g} C and {vdd:g} V: core alone {equations.wake_time(params['wake']['core']) * 1e6:.3f} us, "
+          f"converter alone {equations.wake_time(params['wake']['converter']) * 1e6:.3f} us")
+    print(f"wake_us = {model_wake * 1e6:.4f}")
+    print(f"wake_circuit_us = {circuit_wake * 1e6:.4f}")
+    print(f"wake_gap_pct = {100 * (model_wake - circuit_wake) / circuit_wake:.2f}")
     print(f"noise_rms_na = {equations.noise_rms(freq, density) * 1e9:.4f}")
     print(f"agree_pct = {worst:.4f}")
     return 0

@@ -4,7 +4,8 @@ Mikab model block: the reference alone, settled after en rises
 
 Vsupply supply 0 pwl(0 0 1u {vdd})
 Rsupply supply vdda 1
-Venable enable 0 pwl(0 0 2u 0 2.01u {vdd})
+* en rises well after the supply, so that the qualifier's restart timer has run out, as in the wake bench
+Venable enable 0 pwl(0 0 4u 0 4.01u {vdd})
 Renable enable en 1k
 
 Xref vdda 0 en enq enb vbg nbias vpg vng ready mikab_bgr

@@ -3,7 +3,7 @@ Mikab model block: the converter with the mirror bank as its load, vbg and nbias
 .include cells/mikab_mirror.spice
 .include benches/temperature.spice
 
-.param vbg=0.7 nbias=0.65
+.param vbg=0.7 nbias=0.65 ramp=2u
 .param trim4=1 trim3=0 trim2=0 trim1=1 trim0=0
 
 Vsupply supply 0 pwl(0 0 1u {vdd})
@@ -15,8 +15,8 @@ Venb enb 0 pwl(0 0 1u {vdd} 2u {vdd} 2.01u 0)
 * vbg and nbias rise after en as the core's do. With nbias at its level from the start,
 * OTA2 pulled vpg to ground as en rose, vr overshot to 1.76 V and the ladder could settle
 * on a false operating point in some mismatch samples.
-Vvbg vbg 0 pwl(0 0 2u 0 4u {vbg})
-Vnbias nbias 0 pwl(0 0 2u 0 4u {nbias})
+Vvbg vbg 0 pwl(0 0 2u 0 {2e-6+ramp} {vbg})
+Vnbias nbias 0 pwl(0 0 2u 0 {2e-6+ramp} {nbias})
 
 Etrim4 trim4 0 vdda 0 {trim4}
 Etrim3 trim3 0 vdda 0 {trim3}

@@ -10,7 +10,7 @@ Rsupply supply vdda 1
 
 Renable vdda en 1k
 
-.save v(en) v(vdda) i(vsense0) i(vsense1) i(vsense2) i(vsense3) v(sim_temp) v(corner_temp)
+.save v(en) v(vdda) v(ready) i(vsense0) i(vsense1) i(vsense2) i(vsense3) v(sim_temp) v(corner_temp)
 .control
 set num_threads=1
 set wr_vecnames
@@ -21,10 +21,11 @@ let corner_temp = mean(v(corner_temp))
 print sim_temp corner_temp
 let en = v(en)
 let vdda = v(vdda)
+let ready = v(ready)
 let src0 = i(vsense0)
 let src1 = i(vsense1)
 let snk0 = -i(vsense2)
 let snk1 = -i(vsense3)
-wrdata ramp_slow.dat en vdda src0 src1 snk0 snk1
+wrdata ramp_slow.dat en vdda ready src0 src1 snk0 snk1
 .endc
 .end

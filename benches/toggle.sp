@@ -20,7 +20,7 @@ Venable enable 0 pwl(0 0 20u 0 20.01u {vdd} 30u {vdd} 30.01u 0 30.2u 0 30.21u {v
 + 297.2u 0 297.21u {vdd} 307.2u {vdd} 307.21u 0)
 Renable enable en 1k
 
-.save v(en) v(vdda) i(vsense0) i(vsense1) i(vsense2) i(vsense3) v(sim_temp) v(corner_temp)
+.save v(en) v(vdda) v(ready) i(vsense0) i(vsense1) i(vsense2) i(vsense3) v(sim_temp) v(corner_temp)
 .control
 set num_threads=1
 set wr_vecnames
@@ -31,10 +31,11 @@ let corner_temp = mean(v(corner_temp))
 print sim_temp corner_temp
 let en = v(en)
 let vdda = v(vdda)
+let ready = v(ready)
 let src0 = i(vsense0)
 let src1 = i(vsense1)
 let snk0 = -i(vsense2)
 let snk1 = -i(vsense3)
-wrdata toggle.dat en vdda src0 src1 snk0 snk1
+wrdata toggle.dat en vdda ready src0 src1 snk0 snk1
 .endc
 .end

@@ -12,7 +12,7 @@ Rsupply supply vdda 1
 Venable enable 0 pwl(0 0 20u 0 20.01u {vdd})
 Renable enable en 1k
 
-.save v(en) v(vdda) i(vsupply) i(vsense0) i(vsense1) i(vsense2) i(vsense3) v(sim_temp) v(corner_temp)
+.save v(en) v(vdda) v(ready) i(vsupply) i(vsense0) i(vsense1) i(vsense2) i(vsense3) v(sim_temp) v(corner_temp)
 .control
 set num_threads=1
 set wr_vecnames
@@ -27,11 +27,12 @@ let corner_temp = mean(v(corner_temp))
 print sim_temp corner_temp
 let en = v(en)
 let vdda = v(vdda)
+let ready = v(ready)
 let isupply = -i(vsupply)
 let src0 = i(vsense0)
 let src1 = i(vsense1)
 let snk0 = -i(vsense2)
 let snk1 = -i(vsense3)
-wrdata wake.dat en vdda isupply src0 src1 snk0 snk1
+wrdata wake.dat en vdda ready isupply src0 src1 snk0 snk1
 .endc
 .end

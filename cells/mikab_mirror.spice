@@ -50,16 +50,18 @@ xcasn1c isnk1 vnc dn1c vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd
 xcasn1d isnk1 vnc dn1d vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode
 
 * vpc bias
+* Both cascode biases run at half a unit's current, which saves 2.5 uA of supply; each replica
+* keeps the cascodes' current density, so the unit VDS is unchanged.
 * The long device in triode under a cascode replica sets the units' VSD
 * (0.15 V at ss_cold, 0.27 V at ff_hot), whatever the current spread.
-xvpcb vpc vpc pvpc vdda sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ replica of the cascodes
-xvpca pvpc vpc vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ triode, L sets 0.2 V of unit VSD at tt
-xvpcs vpc nbias vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 uA from nbias, 2 um per uA
+xvpcb vpc vpc pvpc vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half a cascode at half the current, the same density
+xvpca pvpc vpc vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ triode, L sets 0.2 V of unit VSD at tt
+xvpcs vpc nbias vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 1.25 uA from nbias, 2 um per uA
 
 * vnc bias
-xvncp vnc vpg vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one unit, 2.5 uA that tracks the outputs
-xvncb vnc vnc nvnc vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of the cascodes
-xvnca nvnc vnc vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, narrow for 0.22 V of unit VDS at tt
+xvncp vnc vpg vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half a unit, 1.25 uA that tracks the outputs
+xvncb vnc vnc nvnc vssa sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half a cascode at half the current, the same density
+xvnca nvnc vnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ triode, narrow for 0.22 V of unit VDS at tt
 
 * power-down clamps
 * The vpc clamp is fast on purpose. It lifts vpc and cuts the cascodes a few ns before the

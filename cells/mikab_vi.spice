@@ -16,34 +16,34 @@ xmpv pass vpg vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.5
 xmpvc vr vpc pass vdda sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same cascode as the outputs, so VDS of MPV matches theirs
 
 * Rvi fixed part
-* Four parallel 860k strings give 163 um2 of body, which keeps this part near 0.35% sigma
+* Four parallel 836k strings give 158 um2 of body, which keeps this part near 0.35% sigma
 * with the 0.35 um wide device.
-xrfix0 vr t4 vssa sky130_fd_pr__res_xhigh_po_0p35 l=116.5 $ 0.772 Rnom as four strings for matching
-xrfix1 vr t4 vssa sky130_fd_pr__res_xhigh_po_0p35 l=116.5 $ 0.772 Rnom as four strings for matching
-xrfix2 vr t4 vssa sky130_fd_pr__res_xhigh_po_0p35 l=116.5 $ 0.772 Rnom as four strings for matching
-xrfix3 vr t4 vssa sky130_fd_pr__res_xhigh_po_0p35 l=116.5 $ 0.772 Rnom as four strings for matching
+xrfix0 vr t4 vssa sky130_fd_pr__res_xhigh_po_0p35 l=113.2 $ 0.75 Rnom as four strings for matching
+xrfix1 vr t4 vssa sky130_fd_pr__res_xhigh_po_0p35 l=113.2 $ 0.75 Rnom as four strings for matching
+xrfix2 vr t4 vssa sky130_fd_pr__res_xhigh_po_0p35 l=113.2 $ 0.75 Rnom as four strings for matching
+xrfix3 vr t4 vssa sky130_fd_pr__res_xhigh_po_0p35 l=113.2 $ 0.75 Rnom as four strings for matching
 
 * trim ladder
-* Every segment is built from one 10k unit (2 LSB) so the binary weights
+* Every segment is built from one 11k unit (2 LSB) so the binary weights
 * track, head resistance included. The LSB sits at vssa so its switch has
 * the full gate drive.
-xr4a t4 s4a vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.39 $ 16 LSB, unit 1 of 8
-xr4b s4a s4b vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.39 $ 16 LSB, unit 2 of 8
-xr4c s4b s4c vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.39 $ 16 LSB, unit 3 of 8
-xr4d s4c s4d vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.39 $ 16 LSB, unit 4 of 8
-xr4e s4d s4e vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.39 $ 16 LSB, unit 5 of 8
-xr4f s4e s4f vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.39 $ 16 LSB, unit 6 of 8
-xr4g s4f s4g vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.39 $ 16 LSB, unit 7 of 8
-xr4h s4g t3 vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.39 $ 16 LSB, unit 8 of 8
-xr3a t3 s3a vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.39 $ 8 LSB, unit 1 of 4
-xr3b s3a s3b vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.39 $ 8 LSB, unit 2 of 4
-xr3c s3b s3c vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.39 $ 8 LSB, unit 3 of 4
-xr3d s3c t2 vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.39 $ 8 LSB, unit 4 of 4
-xr2a t2 s2a vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.39 $ 4 LSB, unit 1 of 2
-xr2b s2a t1 vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.39 $ 4 LSB, unit 2 of 2
-xr1a t1 t0 vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.39 $ 2 LSB, one unit
-xr0a t0 vssa vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.39 $ 1 LSB, two units in parallel
-xr0b t0 vssa vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.39 $ 1 LSB, two units in parallel
+xr4a t4 s4a vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.52 $ 16 LSB, unit 1 of 8
+xr4b s4a s4b vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.52 $ 16 LSB, unit 2 of 8
+xr4c s4b s4c vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.52 $ 16 LSB, unit 3 of 8
+xr4d s4c s4d vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.52 $ 16 LSB, unit 4 of 8
+xr4e s4d s4e vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.52 $ 16 LSB, unit 5 of 8
+xr4f s4e s4f vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.52 $ 16 LSB, unit 6 of 8
+xr4g s4f s4g vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.52 $ 16 LSB, unit 7 of 8
+xr4h s4g t3 vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.52 $ 16 LSB, unit 8 of 8
+xr3a t3 s3a vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.52 $ 8 LSB, unit 1 of 4
+xr3b s3a s3b vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.52 $ 8 LSB, unit 2 of 4
+xr3c s3b s3c vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.52 $ 8 LSB, unit 3 of 4
+xr3d s3c t2 vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.52 $ 8 LSB, unit 4 of 4
+xr2a t2 s2a vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.52 $ 4 LSB, unit 1 of 2
+xr2b s2a t1 vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.52 $ 4 LSB, unit 2 of 2
+xr1a t1 t0 vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.52 $ 2 LSB, one unit
+xr0a t0 vssa vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.52 $ 1 LSB, two units in parallel
+xr0b t0 vssa vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.52 $ 1 LSB, two units in parallel
 
 * trim switches
 xsw4 t4 trim4 t3 vssa sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ on-resistance well under the 5k LSB with its source 0.4 V up

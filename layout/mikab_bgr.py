@@ -1,4 +1,4 @@
-"""Mikab reference (start-up, core and OTA1): the three blocks placed and wired, written to build/gds."""
+"""Mikab reference (restart blocks, start-up, core and OTA1): the four blocks placed and wired, written to build/gds."""
 
 from pathlib import Path
 
@@ -7,6 +7,7 @@ import klayout.db as db
 import devices
 import mikab_core
 import mikab_ota
+import mikab_restart
 import mikab_startup
 from devices import rect, um
 
@@ -15,18 +16,20 @@ CELL = "mikab_bgr"
 
 # floorplan, um
 CHANNEL = 58.8      # first routing track, right of the core and the start-up
-PITCH = 0.9
+PITCH = 0.8
 TRACK = 0.4
 OTA_X = 67.5
 STARTUP_Y = 48.5
 PG_Y = 47.0         # pg runs back from OTA1's output above the OTA
 RIGHT_TRACK = 127.4
+RESTART_Y = 48.0     # the restart blocks, turned by 180 degrees, above OTA1
+VSSA_COLUMN = 128.6  # met1 column from OTA1's vssa up to the restart blocks' vssa
 RAIL_COLUMN = 66.2  # met1 columns that join the vdda and vssa rails
 LEFT_COLUMN = -2.0
 
 # one vertical met3 track a net, in this order from the core outwards
-NETS = ("nbias", "tb", "vbg", "pg", "en", "enb", "vpg", "vng")
-PINS = ("vbg", "nbias", "en", "enb", "vpg", "vng")
+NETS = ("nbias", "tb", "vbg", "pg", "en", "enq", "enb", "ready", "vpg", "vng")
+PINS = ("vbg", "nbias", "en", "enq", "enb", "vpg", "vng", "ready")
 
 
 def box(x0, y0, x1, y1):
@@ -49,6 +52,7 @@ def draw(layout):
     core, core_ports = mikab_core.draw(layout)
     ota, ota_ports = mikab_ota.draw(layout)
     startup, startup_ports = mikab_startup.draw(layout)
+    restart, restart_ports = mikab_restart.draw(layout)
 
     # OTA1's vdda rail is placed level with the core's
     ota_y = core_ports["vdda"].bottom / 1000 - ota_ports["vdda"].bottom / 1000
@@ -57,21 +61,28 @@ def draw(layout):
         "ota": place(top, ota, OTA_X, ota_y),
         "startup": place(top, startup, 0, STARTUP_Y),
     }
+    # turned, so that its ports face the channel and its vdda ring lies next to OTA1's rail
+    turned = db.Trans(db.Trans.R180, um(OTA_X) + restart.bbox().right, um(RESTART_Y) + restart.bbox().top)
+    top.insert(db.CellInstArray(restart.cell_index(), turned))
+    moved["restart"] = turned
     ports = {
         "core": {name: moved["core"] * b for name, b in core_ports.items()},
         "ota": {name: moved["ota"] * b for name, b in ota_ports.items()},
         "startup": {name: moved["startup"] * b for name, b in startup_ports.items()},
+        "restart": {name: moved["restart"] * b for name, b in restart_ports.items()},
     }
-    height = (moved["startup"] * startup.bbox()).top / 1000
+    height = max((moved["startup"] * startup.bbox()).top, (moved["restart"] * restart.bbox()).top) / 1000
 
     # which block port sits on which net
     taps = {
         "nbias": [("core", "nbias"), ("ota", "nbias"), ("startup", "nbias")],
         "tb": [("core", "tb"), ("ota", "inp")],
         "vbg": [("core", "ta"), ("ota", "inn")],
-        "pg": [("core", "pg"), ("startup", "pg")],
-        "en": [("ota", "en"), ("startup", "en")],
-        "enb": [("ota", "enb"), ("startup", "enb")],
+        "pg": [("core", "pg"), ("startup", "pg"), ("restart", "pg")],
+        "en": [("restart", "en")],
+        "enq": [("ota", "en"), ("restart", "enq")],
+        "enb": [("ota", "enb"), ("startup", "enb"), ("restart", "enb")],
+        "ready": [("restart", "ready")],
         "vpg": [("startup", "vpg")],
         "vng": [("startup", "vng")],
     }
@@ -85,14 +96,15 @@ def draw(layout):
     via2(top, RIGHT_TRACK, PG_Y)
 
     # channel tracks
+    stubs = []
     for index, net in enumerate(NETS):
         x = CHANNEL + index * PITCH
         levels = []
         for block, name in taps[net]:
             port = ports[block][name]
             y = port.center().y / 1000
-            edge = port.right / 1000 if block != "ota" else port.left / 1000
-            rect(top, "met2", box(min(edge, x), y - 0.15, max(edge, x), y + 0.15))
+            edge = port.right / 1000 if block in ("core", "startup") else port.left / 1000
+            stubs.append((net, rect(top, "met2", box(min(edge, x), y - 0.15, max(edge, x), y + 0.15))))
             via2(top, x, y)
             levels.append(y)
         if net == "pg":
@@ -103,6 +115,11 @@ def draw(layout):
         rect(top, "met3", box(x - TRACK / 2, min(levels) - 0.2, x + TRACK / 2, high))
         if net in PINS:
             devices.label(top, "met3", net, db.Point(um(x), um(height - 0.3)))
+
+    # stubs come in from both sides of the channel, so two nets at one height could meet
+    for (net_a, a), (net_b, b) in ((a, b) for i, a in enumerate(stubs) for b in stubs[i + 1:]):
+        if net_a != net_b and a.enlarged(um(0.3), um(0.3)).overlaps(b):
+            raise RuntimeError(f"channel stubs of {net_a} and {net_b} meet")
 
     # supply rails
     core_vdda, core_vssa = ports["core"]["vdda"], ports["core"]["vssa"]
@@ -119,6 +136,12 @@ def draw(layout):
     rect(top, "met1", db.Box(left[0], core_vssa.bottom, left[1], startup_vssa.top))
     rect(top, "met1", db.Box(left[0], core_vssa.bottom, core_vssa.left + 10, core_vssa.top))
     rect(top, "met1", db.Box(left[0], startup_vssa.bottom, startup_vssa.left + 10, startup_vssa.top))
+    restart_vdda, restart_vssa = ports["restart"]["vdda"], ports["restart"]["vssa"]
+    rect(top, "met1", db.Box(column[0], restart_vdda.bottom, restart_vdda.left + 10, restart_vdda.top))
+    vssa_column = um(VSSA_COLUMN), um(VSSA_COLUMN + 0.8)
+    rect(top, "met1", db.Box(ota_vssa.right - 10, ota_vssa.bottom, vssa_column[1], ota_vssa.top))
+    rect(top, "met1", db.Box(vssa_column[0], ota_vssa.bottom, vssa_column[1], restart_vssa.top))
+    rect(top, "met1", db.Box(restart_vssa.right - 10, restart_vssa.bottom, vssa_column[1], restart_vssa.top))
     devices.label(top, "met1", "vdda", ota_vdda.center())
     devices.label(top, "met1", "vssa", ota_vssa.center())
 

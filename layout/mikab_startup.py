@@ -1,4 +1,4 @@
-"""Layout of mikab_startup: reference resistor, matched rows, kicks, enable logic and supply-rise reset."""
+"""Layout of mikab_startup: reference resistor, matched rows, kicks and off-state clamps."""
 
 from pathlib import Path
 
@@ -11,31 +11,29 @@ from devices import rect
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "mikab_startup"
 SPICE = ROOT / "cells" / f"{CELL}.spice"
-PORTS = ("vdda", "vssa", "en", "enb", "pg", "nbias", "vpg", "vng")
+PORTS = ("vdda", "vssa", "enb", "pg", "nbias", "vpg", "vng")
 RAILS = ("vdda", "vssa")
 
 # Rows, left to right, with finger counts. The reference resistor lies at the
 # bottom, the NMOS row above it and the PMOS row above the tracks, and every
-# signal runs on met3 tracks between the two rows. The reset resistor sits
-# above the PMOS row, under the reset capacitor. xkm and xknb use few, tall
-# fingers to leave room for the reset logic at the end of the PMOS row.
+# signal runs on met3 tracks between the two rows. xkm and xknb use few, tall
+# fingers to keep the PMOS row short.
 NMOS_ROW = [
     ("xkpg", 10), ("xkg", 1), ("xkgc", 1), ("xrefc", 1),
     ("xrefd", 1), ("xks", 1), ("xfs", 1), ("xlims", 1),
-    ("xliml", 1), ("xlibn", 1), ("xcnb", 1), ("xcvng", 1), ("xenpn", 1), ("xenbs", 1), ("xenbn", 1),
-    ("xreadyn", 1),
+    ("xliml", 1), ("xlibn", 1), ("xcnb", 1), ("xcvng", 1), ("xenpn", 1),
 ]
 PMOS_ROW = [
     ("xkm", 1), ("xknb", 3), ("xkd", 1), ("xkcl", 1),
     ("xkc", 1), ("xfc", 1), ("xlimc", 1),
     ("xfd", 1), ("xfnb", 2), ("xfcl", 1), ("xlimu", 1), ("xlibp", 1),
-    ("xrefs", 1), ("xcpg", 1), ("xcvpg", 1), ("xenpp", 1), ("xenbp", 1), ("xenbr", 1), ("xreadyp", 1),
+    ("xrefs", 1), ("xcpg", 1), ("xcvpg", 1), ("xenpp", 1),
 ]
-STRIPS = {"xrref": 5, "xriser": 3}
+STRIPS = {"xrref": 5}
 
 # met3 tracks, bottom to top; nets that share a track must not overlap
 TRACKS = [
-    ["kg", "fl", "vng"], ["kn", "limb", "en"], ["ref", "rtop", "vpg"], ["lim", "ready"],
+    ["kg", "fl", "vng"], ["kn", "limb"], ["ref", "rtop", "vpg"], ["lim"],
     ["nbias"], ["pg"], ["enp"], ["enb"],
 ]
 
@@ -44,11 +42,6 @@ TRACKS = [
 # the order of the tracks.
 GRID = 860
 PHASE = {"n": 0, "p": 430}
-
-# stack joins xenbs to xenbn inside the NMOS row on met2, and rise runs on met4
-# from the capacitor's top plate, so neither needs a track
-LOCAL = ("stack",)
-RISE = "rise"
 
 # dimensions in dbu; EDGE keeps the PMOS ring's nwell inside the boundary
 EDGE = 180
@@ -63,10 +56,6 @@ PAD = 160
 TRACK = 340
 TRACK_END = 180
 LIFT = 300
-
-# reset capacitor; met3 other than its own plate must stay 1.34 um from capm
-CAP_X = 24800
-CAP_CLEARANCE = 1345
 
 
 def box(x1, y1, x2, y2):
@@ -113,11 +102,6 @@ def drop(cell, x, y_pin, y_track):
     via2(cell, x, y_track)
     low, high = min(y_pin, y_track), max(y_pin, y_track)
     rect(cell, "met2", box(x - DROP // 2, low - PAD, x + DROP // 2, high + PAD))
-
-
-def stack_up(cell, x, y):
-    """Via stack from a met1 pin up to met4."""
-    return devices.via_stack(cell, centred(x, y, 400, 400), "met1", "met4")
 
 
 def place_row(top, layout, sizes, row, kind, x_start, y_rail, columns):
@@ -248,82 +232,23 @@ def draw(layout):
     p_top = p_bottom + RING + depth + PAD + CLEARANCE + RING
     p_pins, p_right = place_row(top, layout, sizes, PMOS_ROW, "p", EDGE + RING + 300, p_top - RING, p_columns)
 
-    # reset resistor in its own ring above the PMOS row's nwell
-    riser = sizes["xriser"]
-    riser_heads, riser_bank = draw_resistor(top, layout, riser, STRIPS["xriser"], EDGE, p_top + 900)
-    riser_ends = terminals(riser, riser_heads)
-
-    width = max(bank.right, riser_bank.right, n_right + 300 + RING, p_right + 300 + RING) + EDGE
+    width = max(bank.right, n_right + 300 + RING, p_right + 300 + RING) + EDGE
     width = -(-width // 10) * 10
     inner = width - EDGE
-
-    # reset capacitor over the PMOS row and the reset resistor, clear of the tracks
     track_y = {net: track_base + index * TRACK_PITCH for index, nets in enumerate(TRACKS) for net in nets}
-    cap_y = max(track_y.values()) + TRACK // 2 + CAP_CLEARANCE
-    cap_y = -(-cap_y // 10) * 10
-    capacitor = sizes["xrisec"]
-    cap = devices.mim(layout, capacitor.params["w"], capacitor.params["l"])
-    cap_trans = db.Trans(CAP_X, cap_y)
-    top.insert(db.CellInstArray(cap.cell.cell_index(), cap_trans))
-    plate = cap_trans * cap.pins["top"][0]
-    tab = cap_trans * cap.pins["bottom"][0]
-    rail_top = tab.top
-    height = rail_top + EDGE
-    if riser_bank.top + 300 > rail_top - RING:
-        raise RuntimeError("reset resistor runs into the top rail")
+    height = p_top + EDGE
 
-    # rings, each the block's width
+    # rings, each the block's width; the PMOS ring's top side is the vdda rail
     tie_heads(top, dummies, EDGE + RING, inner - RING)
-    tie_heads(top, [*riser_heads[0], *riser_heads[-1]], EDGE + RING, inner - RING)
-    tie_heads(top, [head for net, head in riser_ends if net == "vssa"], EDGE + RING, inner - RING)
     devices.tap_ring(top, box(EDGE, EDGE, inner, bank.top), RING, "p")
     devices.tap_ring(top, box(EDGE, n_bottom, inner, n_top), RING, "p")
     devices.tap_ring(top, box(EDGE, p_bottom, inner, p_top), RING, "n")
-    devices.tap_ring(top, box(EDGE, riser_bank.bottom, inner, riser_bank.top), RING, "p")
 
-    # the reset resistor's ring to the NMOS ring on met2, down the left side
-    strap = EDGE + RING // 2
-    for y in (n_top - RING // 2, riser_bank.bottom + RING // 2):
-        via1(top, strap, y)
-    rect(top, "met2", box(strap - 175, n_top - RING // 2 - PAD, strap + 175, riser_bank.bottom + RING // 2 + PAD))
-
-    # The top rail reaches the PMOS ring only through the capacitor's bottom plate,
-    # so the two via stacks on its tab carry the rail and must stay.
-    rect(top, "met1", box(EDGE, rail_top - RING, inner, rail_top))
-    for y in (rail_top - RING, p_top - RING):
-        devices.via_stack(top, box(tab.left, y, tab.right, y + RING), "met1", "met3")
-
-    # stack, joined in place: down from the left pin, across to the right one
     pins = n_pins + p_pins + reference
-    for net in LOCAL:
-        (x1, y1), (x2, y2) = sorted((x, y) for name, x, y in pins if name == net)
-        via1(top, x1, y1)
-        via1(top, x2, y2)
-        rect(top, "met2", box(x1 - DROP // 2, min(y1, y2) - DROP // 2, x1 + DROP // 2, max(y1, y2) + PAD))
-        rect(top, "met2", box(x1 - DROP // 2, y2 - DROP // 2, x2 + PAD, y2 + DROP // 2))
-
-    # rise on met4: a trunk at the NMOS pin, a stub from every other pin, and a bus
-    # along the reset resistor's end into the capacitor's top plate
-    rise_head = next(head for net, head in riser_ends if net == RISE)
-    bus = (rise_head.center().x // 10 * 10, rise_head.center().y // 10 * 10)
-    rise = [(x, y) for name, x, y in pins if name == RISE] + [bus]
-    if not plate.bottom + 200 < bus[1] < plate.top - 200:
-        raise RuntimeError("rise bus misses the capacitor's top plate")
-    for x, _ in rise:
-        if x < tab.right + CAP_CLEARANCE:
-            raise RuntimeError("rise pin too close to the capacitor")
-    trunk = min(rise, key=lambda pin: pin[1])[0]
-    for x, y in rise:
-        stack_up(top, x, y)
-        rect(top, "met4", box(min(x, trunk) - 200, y - 200, max(x, trunk) + 200, y + 200))
-    rect(top, "met4", box(trunk - 200, min(y for _, y in rise) - 200, trunk + 200, bus[1] + 200))
-    rect(top, "met4", box(plate.right - 1000, bus[1] - 200, bus[0] + 200, bus[1] + 200))
 
     # drops from every pin to its net's track
     reach = {}
     for net, x, y in pins:
-        if net in LOCAL or net == RISE:
-            continue
         drop(top, x, y, track_y[net])
         low, high = reach.get(net, (x, x))
         reach[net] = (min(low, x), max(high, x))
@@ -352,7 +277,7 @@ def draw(layout):
         rect(top, "met3", box(left, y - TRACK // 2, right, y + TRACK // 2))
 
     ports["vssa"] = box(EDGE, EDGE, inner, EDGE + RING)
-    ports["vdda"] = box(EDGE, rail_top - RING, inner, rail_top)
+    ports["vdda"] = box(EDGE, p_top - RING, inner, p_top)
     rect(top, "prBoundary", box(0, 0, width, height))
     return top, ports
 

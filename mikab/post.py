@@ -13,7 +13,7 @@ import numpy as np
 
 from mikab import temperature
 from mikab.deck import inline
-from mikab.waveform import judge_start, read_wrdata, settle_time, window_mean
+from mikab.waveform import crossing, judge_start, read_wrdata, settle_time, window_mean
 
 OUTPUTS = ("src0", "src1", "snk0", "snk1")
 TARGET = 10e-6
@@ -26,6 +26,10 @@ EDGE_SLACK = 0.05e-6
 # the outputs may start to fall as soon as en crosses the inverter's threshold,
 # so each judged window ends this long before en falls through vdd/2
 GUARD = 0.1e-6
+# ready may fall this long after the outputs start to move, as its own fall bound allows
+READY_LAG = 50e-9
+# a glitch bench's segment between en pulses is judged at its end when it is at least this long
+SEGMENT = 5.5e-6
 
 
 def up_intervals(t, enable, supply, vdd):
@@ -54,6 +58,12 @@ def _edge(t, i, enable, supply, vdd):
     return best
 
 
+def ready(data):
+    if "ready" not in data:
+        raise ValueError("waveform lacks ready")
+    return data["ready"]
+
+
 def currents(data):
     missing = [name for name in OUTPUTS if name not in data]
     if missing:
@@ -74,6 +84,53 @@ def peak_pct(t, currents, start, stop, settled):
     return 100 * worst
 
 
+def runs(t, flag, minimum):
+    """(start, stop) of every run of flag that lasts longer than minimum."""
+    flag = np.asarray(flag, dtype=bool)
+    found = []
+    edges = np.flatnonzero(np.diff(flag.astype(int)))
+    starts = [0] if flag[0] else []
+    starts += [i + 1 for i in edges if flag[i + 1]]
+    for first in starts:
+        later = np.flatnonzero(~flag[first:])
+        last = first + later[0] if len(later) else len(flag) - 1
+        if t[last] - t[first] > minimum:
+            found.append((float(t[first]), float(t[last])))
+    return found
+
+
+def ready_faults(t, currents, ready, windows, vdd):
+    """False highs and missed rises of ready over judged windows (since, on, stop, settled).
+
+    A false high is a run longer than READY_LAG in which ready is above vdd/2 while an output lies
+    outside 1% of its settled value, anywhere from since to stop. A window is missed when ready is
+    low at its stop, or rose last later than DEADLINE after on.
+    """
+    high = np.asarray(ready) > vdd / 2
+    false_high, missed = [], []
+    for since, on, stop, settled in windows:
+        inside = (t >= since) & (t <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"no samples from {since:g} to {stop:g}")
+        outside = np.zeros(len(t), dtype=bool)
+        for name, current in currents.items():
+            outside |= np.abs(current - settled[name]) > BAND * abs(settled[name])
+        false_high += runs(t[inside], (high & outside)[inside], READY_LAG)
+        after = (t >= on) & (t <= stop)
+        rises = np.flatnonzero(np.diff(high[after].astype(int)) > 0)
+        if not high[after][-1] or (len(rises) and t[after][rises[-1] + 1] - on > DEADLINE):
+            missed.append(on)
+    lines = [f"ready_faults = {len(false_high) + len(missed)}"]
+    lines += [f"* ready high from {a * 1e6:.3f} to {b * 1e6:.3f} us with an output outside 1%" for a, b in false_high]
+    lines += [f"* ready not up within 5 us of the start at {on * 1e6:.3f} us, or not up at its end" for on in missed]
+    return lines
+
+
+def ready_rise(t, ready, on, vdd):
+    """First time after on at which ready rises through vdd/2."""
+    return crossing(t, ready, vdd / 2, rising=True, after=on)
+
+
 def judge_starts(data, vdd):
     """Judged starts: every up interval at least 10 us long, judged on its last 0.5 us."""
     t = data["time"]
@@ -88,7 +145,7 @@ def judge_starts(data, vdd):
     for on, off in judged:
         stop = min(off, t[-1]) if off >= t[-1] else off - GUARD
         ok, settled, time = judge_start(t, currents(data), on, stop, FAIL_LOW, FAIL_HIGH, BAND, DEADLINE)
-        results.append((on, ok, settled, time, peak_pct(t, currents(data), since, stop, settled)))
+        results.append((on, ok, settled, time, peak_pct(t, currents(data), since, stop, settled), since, stop))
         since = stop
     return results, len(intervals) - len(judged)
 
@@ -107,7 +164,11 @@ def starts_figures(data, vdd, expected=None):
         f"starts = {len(results)}",
         f"interruptions = {interrupted}",
     ]
-    for number, (on, ok, settled, time, peak) in enumerate(results, 1):
+    windows = [(since, on, stop, settled) for on, _, settled, _, _, since, stop in results]
+    faults = ready_faults(data["time"], currents(data), ready(data), windows, vdd)
+    lines.insert(2, faults[0])
+    lines += faults[1:]
+    for number, (on, ok, settled, time, peak, _, _) in enumerate(results, 1):
         shown = "inf" if math.isinf(time) else f"{time * 1e6:.3f}"
         lines.append(
             f"* start {number} at {on * 1e6:.2f} us: {'ok' if ok else 'FAILED'}, settles in {shown} us, "
@@ -149,11 +210,66 @@ def wake_figures(data, vdd):
     else:
         lines.append(f"t_wake_us = {worst * 1e6:.4f}")
 
+    lines += ready_faults(t, currents(data), ready(data), [(t[0], on, off, settled)], vdd)
+    try:
+        lines.append(f"t_ready_us = {(ready_rise(t, ready(data), on, vdd) - on) * 1e6:.4f}")
+    except ValueError:
+        lines.append("* ready never rises")
+
     supply = data["isupply"]
     on_current = window_mean(t, supply, off - 1e-6, off) - settled["src0"] - settled["src1"]
     lines.append(f"idd_ua = {on_current * 1e6:.4f}")
     off_current = window_mean(t, supply, on - 5e-6, on - 0.5e-6)
     lines.append(f"ioff_na = {off_current * 1e9:.4f}")
+    return lines
+
+
+def glitch_figures(data, vdd, expected):
+    """Peak, failed restarts and ready faults over a train of en low pulses.
+
+    The first up interval is a plain start of at least 10 us, whose settled currents are the
+    reference. Every later segment between pulses at least SEGMENT long must end within 1% of
+    it, and shorter ones (pulses during a start) are covered by the peak alone. expected is
+    (judged segments, shorter ones) as the deck drives them.
+    """
+    t = data["time"]
+    outputs = currents(data)
+    intervals = up_intervals(t, data["en"], data["vdda"], vdd)
+    if not intervals or intervals[0][1] - intervals[0][0] < JUDGED - EDGE_SLACK:
+        raise ValueError("the record does not begin with a start of 10 us")
+    on, off = intervals[0]
+    stop = off - GUARD
+    reference = {name: window_mean(t, current, stop - 0.5e-6, stop) for name, current in outputs.items()}
+    judged = [(a, b) for a, b in intervals[1:] if b - a >= SEGMENT]
+    if (len(judged), len(intervals) - 1 - len(judged)) != expected:
+        raise ValueError(
+            f"found {len(judged)} judged segments and {len(intervals) - 1 - len(judged)} shorter ones, "
+            f"the deck drives {expected[0]} and {expected[1]}"
+        )
+    windows = [(t[0], on, stop, reference)]
+    failed = []
+    since = stop
+    for a, b in judged:
+        stop = min(b - GUARD, t[-1])
+        for name, current in outputs.items():
+            level = window_mean(t, current, stop - 0.5e-6, stop)
+            if abs(level - reference[name]) > BAND * abs(reference[name]):
+                failed.append((a, name, level))
+        windows.append((since, a, stop, reference))
+        since = stop
+    high = ready(data) > vdd / 2
+    after = t >= on
+    restarts = int(np.count_nonzero(np.diff(high[after].astype(int)) < 0))
+    faults = ready_faults(t, outputs, ready(data), windows, vdd)
+    lines = [
+        f"failures = {len(failed)}",
+        f"peak_pct = {peak_pct(t, outputs, on, t[-1], reference):.2f}",
+        faults[0],
+        f"segments = {len(judged)}",
+        f"restarts = {restarts}",
+    ]
+    lines += faults[1:]
+    lines += [f"* segment from {a * 1e6:.3f} us ends with {name} at {level * 1e6:.4f} uA" for a, name, level in failed]
     return lines
 
 
@@ -204,6 +320,8 @@ FIGURES = {
     "ramp_fast": lambda data, vdd: starts_figures(data, vdd, (3, 0)),
     "ramp_slow": lambda data, vdd: starts_figures(data, vdd, (2, 0)),
     "toggle": lambda data, vdd: starts_figures(data, vdd, (10, 6)),
+    "glitch": lambda data, vdd: glitch_figures(data, vdd, (31, 2)),
+    "brownout": lambda data, vdd: starts_figures(data, vdd, (14, 0)),
     "compliance": compliance_figures,
 }
 

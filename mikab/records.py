@@ -18,18 +18,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CROSSINGS = "crossings/mikab_crossings.toml"
 CONFIG = "signoff/mikab.toml"
-CROSSING_BENCHES = ("wake", "toggle", "ramp_fast", "core_loop", "vi_loop", "ota_cm", "compliance")
+CROSSING_BENCHES = ("wake", "toggle", "ramp_fast", "glitch", "brownout", "core_loop", "vi_loop", "ota_cm", "compliance")
 # (config, benches, corner, samples)
 MISMATCH_RUNS = (
     (CONFIG, ("toggle", "ramp_fast"), "tt", 100),
+    (CONFIG, ("glitch", "brownout"), "tt", 50),
     (CONFIG, ("wake",), "ss_cold", 100),
     (CONFIG, ("wake",), "ff_hot", 100),
 )
 # the figures shown for each bench, beside every row the run judged
 SHOWN = {
-    "wake": ("t_wake_us", "i_dev_pct", "peak_pct", "idd_ua", "ioff_na"),
-    "toggle": ("failures", "peak_pct"),
-    "ramp_fast": ("failures", "peak_pct"),
+    "wake": ("t_wake_us", "t_ready_us", "ready_faults", "i_dev_pct", "peak_pct", "idd_ua", "ioff_na"),
+    "toggle": ("failures", "peak_pct", "ready_faults"),
+    "ramp_fast": ("failures", "peak_pct", "ready_faults"),
+    "glitch": ("failures", "peak_pct", "ready_faults", "restarts"),
+    "brownout": ("failures", "peak_pct", "ready_faults"),
     "core_loop": ("pm_deg", "ugf_mhz"),
     "vi_loop": ("pm_deg", "ugf_mhz"),
     "ota_cm": ("margin_mv",),
@@ -133,8 +136,8 @@ def mismatch():
     ]
     for config, benches, corner, samples in MISMATCH_RUNS:
         command = ["signoff", "sim", config, *benches, "--corner", corner, "--samples", str(samples),
-                   "-j", CORES, "--out", f"build/records/mismatch/{corner}"]
-        output = run(command, f"mismatch/{corner}")
+                   "-j", CORES, "--out", f"build/records/mismatch/{corner}_{benches[0]}"]
+        output = run(command, f"mismatch/{corner}_{benches[0]}")
         title = f"{', '.join(benches)} at {corner}, {samples} samples"
         out += [title, "~" * len(title), "", f"``{' '.join(command)}``", ""]
         rows = []

@@ -152,6 +152,34 @@ def wake_time(parameters, band=0.01):
     return delay + tau * math.log(error0 / band)
 
 
+def settling_error(parameters, time):
+    """Relative error of one settling process at a time after en: error0 until its delay, then falling with tau."""
+    delay = number(parameters, "delay")
+    tau = number(parameters, "tau")
+    return number(parameters, "error0") * math.exp(-max(time - delay, 0.0) / tau)
+
+
+def output_wake_time(wake, band=0.01):
+    """Time from en until the outputs stay within band: the core's error on vbg, which the
+    converter passes on one to one, plus the converter loop's own, both counted from en."""
+    core, converter = wake["core"], wake["converter"]
+    for part in (core, converter):
+        if number(part, "tau") <= 0 or not 0 < band < number(part, "error0"):
+            raise ValueError(f"wake-up part {part} against the band {band:g}")
+
+    def error(time):
+        return settling_error(core, time) + settling_error(converter, time)
+
+    # the summed error only falls, so the band is crossed once; bisect on it
+    low, high = 0.0, max(wake_time(core, band), wake_time(converter, band))
+    while error(high) > band:
+        high *= 2
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if error(middle) > band else (low, middle)
+    return high
+
+
 def output_noise_density(parameters):
     """(frequencies, isrc0's current density in A/rtHz) at 27 C and code 18, where the blocks'
     .noise runs are: the core's vbg noise through the converter's gain, and the converter and

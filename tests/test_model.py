@@ -147,6 +147,25 @@ def test_wake_time():
             wake_time(bad)
 
 
+def test_output_wake_time_of_two_parts():
+    slow = {"delay": 1e-6, "tau": 0.5e-6, "error0": 0.05}
+    quick = {"delay": 0.2e-6, "tau": 0.05e-6, "error0": 0.05}
+    # a quick converter adds almost nothing to the core's own settling, in either role
+    assert equations.output_wake_time({"core": slow, "converter": quick}) == pytest.approx(wake_time(slow), rel=0.01)
+    assert equations.output_wake_time({"core": quick, "converter": slow}) == pytest.approx(wake_time(slow), rel=0.01)
+    # two equal parts double the error, so one part must reach half the band
+    both = equations.output_wake_time({"core": slow, "converter": slow})
+    assert both == pytest.approx(1e-6 + 0.5e-6 * math.log(10), rel=1e-6)
+
+
+def test_output_wake_time_needs_both_parts():
+    slow = {"delay": 1e-6, "tau": 0.5e-6, "error0": 0.05}
+    with pytest.raises(KeyError):
+        equations.output_wake_time({"core": slow})
+    with pytest.raises(ValueError):
+        equations.output_wake_time({"core": slow, "converter": dict(slow, tau=-1e-6)})
+
+
 def test_noise_rms_known_answer():
     freq = np.logspace(0, 5, 101)
     flat = np.full_like(freq, 1e-12)

@@ -13,13 +13,17 @@ def record(pulses, responses, stop, supply=VDD, points_per_us=200):
     t = np.linspace(0, stop * 1e-6, int(stop * points_per_us) + 1)
     en = np.zeros_like(t)
     out = np.zeros_like(t)
+    ready = np.zeros_like(t)
     for (on, off), (final, tau) in zip(pulses, responses):
         on, off = on * 1e-6, off * 1e-6
         en[(t >= on) & (t < off)] = VDD
+        # ready once the outputs are well inside 1%, down with en
+        ready[(t >= on + 6 * tau * 1e-6) & (t < off)] = VDD
         # outputs follow en down a little later, as a real block does
         inside = (t >= on) & (t < off + 0.1e-6)
         out[inside] = final * 1e-6 * (1 - np.exp(-(t[inside] - on) / (tau * 1e-6)))
-    data = {"time": t, "en": en, "vdda": np.full_like(t, supply), "isupply": 25e-6 * (en > 0) + 2 * out + 40e-9}
+    data = {"time": t, "en": en, "vdda": np.full_like(t, supply), "ready": ready,
+            "isupply": 25e-6 * (en > 0) + 2 * out + 40e-9}
     for name in ("src0", "src1", "snk0", "snk1"):
         data[name] = out.copy()
     return data
