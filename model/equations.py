@@ -161,17 +161,21 @@ def settling_error(parameters, time):
 
 def output_wake_time(wake, band=0.01):
     """Time from en until the outputs stay within band: the core's error on vbg, which the
-    converter passes on one to one, plus the converter loop's own, both counted from en."""
+    converter passes on one to one, plus the converter loop's own. The converter's run had vbg
+    and nbias at once, so in the whole circuit its settling starts when the core comes within
+    its error0, at the core's delay."""
     core, converter = wake["core"], wake["converter"]
     for part in (core, converter):
         if number(part, "tau") <= 0 or not 0 < band < number(part, "error0"):
             raise ValueError(f"wake-up part {part} against the band {band:g}")
 
+    start = number(core, "delay")
+
     def error(time):
-        return settling_error(core, time) + settling_error(converter, time)
+        return settling_error(core, time) + settling_error(converter, time - start)
 
     # the summed error only falls, so the band is crossed once; bisect on it
-    low, high = 0.0, max(wake_time(core, band), wake_time(converter, band))
+    low, high = 0.0, wake_time(core, band) + wake_time(converter, band)
     while error(high) > band:
         high *= 2
     for _ in range(60):

@@ -16,8 +16,11 @@ def cell(name):
     return (ROOT / "cells" / f"{name}.spice").read_text()
 
 
+REFERENCE = ("mikab_qualifier", "mikab_uvlo", "mikab_startup", "mikab_core", "mikab_ota", "mikab_ready")
+
+
 def flat_reference():
-    return flatten("\n".join(cell(name) for name in ("mikab_bgr", "mikab_startup", "mikab_core", "mikab_ota")), "mikab_bgr")
+    return flatten("\n".join(cell(name) for name in ("mikab_bgr", *REFERENCE)), "mikab_bgr")
 
 
 def test_rule_moves_exactly_the_output_stage():
@@ -32,7 +35,7 @@ def test_rule_finds_nothing_on_the_hierarchy():
 
 def test_flat_copy_keeps_every_device():
     flat = flat_reference().splitlines()
-    devices = sum(len([l for l in cell(name).splitlines() if l.lower().startswith("x")]) for name in ("mikab_startup", "mikab_core", "mikab_ota"))
+    devices = sum(len([l for l in cell(name).splitlines() if l.lower().startswith("x")]) for name in REFERENCE)
     assert len(flat) - 2 == devices
     assert any(line.startswith("xcore_xq1 vssa vssa xcore_ea ") for line in flat)
 
@@ -43,7 +46,7 @@ def test_flat_break_agrees_with_the_instance_break(tmp_path):
     card = read_card(PDK_ROOT)
     header = (CASES / "header_tt.spice").read_text().replace("KIT", f"{PDK_ROOT}/sky130A")
     others = "\n".join(restore_tc(cell(name), 27, card)[0] for name in ("mikab_vi", "mikab_mirror", "mikab_ota"))
-    hierarchy = "\n".join(restore_tc(cell(name), 27, card)[0] for name in ("mikab_startup", "mikab_core")) + "\n" + others
+    hierarchy = "\n".join(restore_tc(cell(name), 27, card)[0] for name in REFERENCE if name != "mikab_ota") + "\n" + others
     flat = restore_tc(flat_reference(), 27, card)[0] + "\n" + others
     deck = ROOT / "benches" / "core_loop.sp"
     before = loop.measure(tmp_path / "instance", header, hierarchy, deck, "mikab_bgr", "xota1", "pg", 27)

@@ -150,12 +150,13 @@ def test_wake_time():
 def test_output_wake_time_of_two_parts():
     slow = {"delay": 1e-6, "tau": 0.5e-6, "error0": 0.05}
     quick = {"delay": 0.2e-6, "tau": 0.05e-6, "error0": 0.05}
-    # a quick converter adds almost nothing to the core's own settling, in either role
+    # the converter starts at the core's delay, so a quick one adds almost nothing to a slow core,
+    # and a slow converter behind a quick core takes its own time after the core's delay
     assert equations.output_wake_time({"core": slow, "converter": quick}) == pytest.approx(wake_time(slow), rel=0.01)
-    assert equations.output_wake_time({"core": quick, "converter": slow}) == pytest.approx(wake_time(slow), rel=0.01)
-    # two equal parts double the error, so one part must reach half the band
+    assert equations.output_wake_time({"core": quick, "converter": slow}) == pytest.approx(0.2e-6 + wake_time(slow), rel=0.01)
+    # two equal parts, the second one delay later
     both = equations.output_wake_time({"core": slow, "converter": slow})
-    assert both == pytest.approx(1e-6 + 0.5e-6 * math.log(10), rel=1e-6)
+    assert both == pytest.approx(1e-6 + 0.5e-6 * math.log(5 * (1 + math.exp(2))), rel=1e-6)
 
 
 def test_output_wake_time_needs_both_parts():
