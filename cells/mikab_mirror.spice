@@ -67,8 +67,8 @@ xvnca nvnc vnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.
 * The vpc clamp is fast on purpose. It lifts vpc and cuts the cascodes a few ns before the
 * vpg clamp fires, because the vpg edge coupled through the units into the outputs while
 * the cascodes still conducted (a 2 ns spike to 1.4 to 1.8 times I0 at every turn-off).
-xclampp vpc en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short channel, vpc at vdda within about 2 ns of en
-xclampn vnc enb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only fights leakage
+xclampp vpc en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short channel, vpc at vdda within about 2 ns of en
+xclampn vnc enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only fights leakage
 
 * wire estimates
 Cw_vpg vpg vssa 100f $ wire estimate, vpg runs across the whole bank
