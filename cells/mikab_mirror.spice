@@ -64,11 +64,12 @@ xvncb vnc vnc nvnc vssa sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.5
 xvnca nvnc vnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ triode, narrow for 0.22 V of unit VDS at tt
 
 * power-down clamps
-* The vpc clamp is fast on purpose. It lifts vpc and cuts the cascodes a few ns before the
-* vpg clamp fires, because the vpg edge coupled through the units into the outputs while
-* the cascodes still conducted (a 2 ns spike to 1.4 to 1.8 times I0 at every turn-off).
-xclampp vpc en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short channel, vpc at vdda within about 2 ns of en
-xclampn vnc enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only fights leakage
+* The vpc clamp lifts vpc and cuts the cascodes before the vpg clamp fires, because the vpg
+* edge coupled through the units into the outputs while the cascodes still conducted. Both
+* cascode clamps are slow on purpose: with the qualifier's sharp enq and enb edges, a vpc or
+* vnc moving in 1 ns pushed 1.2 to 1.6 times I0 through the cascodes' gate capacitance.
+xclampp vpc en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vpc at vdda about 5 ns after enq falls
+xclampn vnc enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, vnc falls over tens of ns
 
 * wire estimates
 Cw_vpg vpg vssa 100f $ wire estimate, vpg runs across the whole bank
