@@ -301,3 +301,71 @@ The noise run of the same block (``benches/model_stage_noise.sp``) still settles
 quiet sources held from t = 0, because its operating point needs their DC values. It is
 guarded instead: its outputs must lie between 5 and 20 uA, and its transconductance from
 vbg must agree with the settled current over vbg within 20%.
+
+Restarts from a half-done off state
+-----------------------------------
+
+*Seen.* On the landed design an en low pulse shorter than the off-state reset (a few ns to
+about 0.2 us) left the clamps half done, and the sourcing outputs reached 3.5 to 7 times their
+settled value for about a microsecond. A supply sag with en high gave 4 to 10 times on its
+return. With the qualifier's placeholder (plain buffers) in place of the real cell, the new
+glitch bench read 291% and the brownout bench 922% at tt on the schematic of the reference.
+
+*Cause.* Both are restarts from a state that is neither on nor off. Raw en drove some clamps
+directly and others through the start-up's logic, so a short pulse reset only part of the
+block, and a collapsing supply cannot drive any clamp at all.
+
+*Fix.* Every restart now passes through the full off state. The enable qualifier filters en
+low pulses under about 20 ns and turns every longer one into at least 0.43 us of off state
+(a latch and a timer), and the lock-out holds the block off below 1.36 to 1.47 V and restarts it
+through the same timer once the supply is back. Raw en reaches only the qualifier
+(``tests/test_enable.py``). The glitch and brownout benches cover both classes at every corner.
+
+Turn-off spikes from the qualifier's sharp edges
+-------------------------------------------------
+
+*Seen.* With the real qualifier every restart of the glitch bench still peaked at 159% (sources)
+and, once the enq edge was slowed, at 138% (sinks), 1 to 2 ns after the latch set. The first
+wake after a long off time peaked at 103%.
+
+*Cause.* The spike came at the turn-off, not the restart. Raw en had reached the vpc clamp
+through 1 kOhm with a 10 ns edge, while enq and enb are logic edges of 1 to 3 ns. The clamps
+then moved vpc, vnc and vng by 0.7 to 1.2 V in about a nanosecond, and the cascodes' and
+units' gate capacitance pushed that charge through the outputs into their 2 pF loads.
+
+*Fix.* The cascode clamps are slow on purpose: the vpc clamp is W=1 L=0.5 (vpc up in about
+5 ns, still before the vpg clamp) and the vnc clamp W=0.42 L=4, and the vpg and vng clamps are
+W=0.42 L=1. The qualifier's timer keeps every off state at least 0.43 us, so the slower clamps
+still finish. Turn-off peaks fell to 113 to 117% at tt (glitch bench, schematic of the
+reference).
+
+Outputs moved by fast supply edges while ready is high
+------------------------------------------------------
+
+*Seen.* In the brownout bench the outputs leave their 1% band for 0.2 to 0.8 us at every supply
+edge, while ready is still high: 1.4 to 2.1% at tt and up to 2.8% at ff_hot for sags that do
+not trip the lock-out (edges of 0.25 to 0.55 V/us), and before the lock-out trips on the deeper
+ones. The outputs are back within 0.05% on the sag's plateau. The ready rows of the wake,
+toggle and glitch benches are met.
+
+*Cause.* A `.ac` run of the whole circuit with the supply as the input shows the converter loop
+passing supply ripple to the outputs at 1%/V at 100 kHz, rising 20 dB a decade to about 1.1/V
+near 3 MHz, above the loop's crossover. On a 1 us edge OTA2 cannot keep vpg one VSG below vdda:
+at 0.25 V/us MPV's VSG drops 0.9 mV within 0.1 us of the edge's start, vr falls 9.5 mV behind
+vbg and the outputs 1.3%.
+
+*Tried.* Each on one sag from 1.8 to 1.55 V with 1 us edges at tt (schematic of the reference),
+worst output deviation against 1.27% before:
+
+- vpg's 100 fF wire estimate referred to vdda, as for a line shielded by the supply: 1.19%;
+- 1.8 pF of MIM, and then 2 pF of PMOS gate, from vpg to vdda: 1.46 and 1.44%, because the
+  converter loop slows more than the divider improves;
+- 0.25 pF of PMOS gate from OTA2's inner node to vdda: 1.66%;
+- OTA2's Miller capacitor at half its area: 1.11%;
+- a supply-slope detector that would hold ready low: at the sub-microamp bias it could
+  have, a capacitively coupled detector needs 40 to 50 mV of supply change to decide, and the
+  outputs leave their band after about 20 mV.
+
+*Fix.* None yet. Meeting the row needs a converter loop with several times its bandwidth or a
+fast supply monitor, both beyond this cut. The row ``ready_brownout`` stays in
+``signoff/pending`` with its figures.
