@@ -31,7 +31,7 @@ def main(source=ROOT / "build" / "gds" / "mikab_bgr.gds", target=ROOT / "doc" / 
     # the pin labels sit side by side at the top edge and print over each other, so they are left out
     view.set_config("background-color", "#ffffff")
     view.zoom_fit()
-    view.save_image(str(target), 1050, 600)
+    view.save_image(str(target), 840, 700)
     print(f"wrote {target.relative_to(ROOT)}")
 
 

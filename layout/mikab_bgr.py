@@ -23,12 +23,12 @@ STARTUP_Y = 48.5
 PG_Y = 47.0         # pg runs back from OTA1's output above the OTA
 RIGHT_TRACK = 127.4
 RESTART_Y = 48.0     # the restart blocks, turned by 180 degrees, above OTA1
-VSSA_COLUMN = 128.6  # met1 column from OTA1's vssa up to the restart blocks' vssa
 RAIL_COLUMN = 66.2  # met1 columns that join the vdda and vssa rails
 LEFT_COLUMN = -2.0
 
 # one vertical met3 track a net, in this order from the core outwards
-NETS = ("nbias", "tb", "vbg", "pg", "en", "enq", "enb", "ready", "vpg", "vng")
+# ready switches after the outputs have settled, so it keeps away from the bias nets
+NETS = ("nbias", "tb", "vbg", "pg", "en", "ready", "enq", "enb", "vpg", "vng")
 PINS = ("vbg", "nbias", "en", "enq", "enb", "vpg", "vng", "ready")
 
 
@@ -138,10 +138,11 @@ def draw(layout):
     rect(top, "met1", db.Box(left[0], startup_vssa.bottom, startup_vssa.left + 10, startup_vssa.top))
     restart_vdda, restart_vssa = ports["restart"]["vdda"], ports["restart"]["vssa"]
     rect(top, "met1", db.Box(column[0], restart_vdda.bottom, restart_vdda.left + 10, restart_vdda.top))
-    vssa_column = um(VSSA_COLUMN), um(VSSA_COLUMN + 0.8)
-    rect(top, "met1", db.Box(ota_vssa.right - 10, ota_vssa.bottom, vssa_column[1], ota_vssa.top))
-    rect(top, "met1", db.Box(vssa_column[0], ota_vssa.bottom, vssa_column[1], restart_vssa.top))
-    rect(top, "met1", db.Box(restart_vssa.right - 10, restart_vssa.bottom, vssa_column[1], restart_vssa.top))
+    # the restart blocks' vssa column comes down past OTA1's right edge to its rail
+    if restart_vssa.left < (moved["ota"] * ota.bbox()).right + um(0.3):
+        raise RuntimeError("the restart blocks' vssa column would cross OTA1")
+    rect(top, "met1", db.Box(ota_vssa.right - 10, ota_vssa.bottom, restart_vssa.right, ota_vssa.top))
+    rect(top, "met1", db.Box(restart_vssa.left, ota_vssa.bottom, restart_vssa.right, restart_vssa.top))
     devices.label(top, "met1", "vdda", ota_vdda.center())
     devices.label(top, "met1", "vssa", ota_vssa.center())
 

@@ -132,10 +132,12 @@ def place_row(top, layout, sizes, row, kind, x_start, y_rail, columns):
         top.insert(db.CellInstArray(device.cell.cell_index(), trans))
         implant += trans * device.cell.bbox_per_layer(implant_layer)
 
-        # source bar onto the ring
+        # source bar onto the ring. A stacked device's source takes a via column of its own,
+        # because a drop on the gate's column would run through the gate pad's via.
         bar = trans * source
         if lifted:
-            pins.append((spec.nets[2], gate_column, bar.center().y))
+            source_column = columns.take(bar.center().x, at_least=gate_column + GRID)
+            pins.append((spec.nets[2], source_column, bar.center().y))
         elif kind == "n":
             rect(top, "met1", box(bar.left, y_rail - 100, bar.right, bar.top))
         else:
