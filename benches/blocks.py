@@ -78,7 +78,8 @@ def simulate(ctx, title, deck_body, probes, temp, vdd, tag, header=None, extra=(
     if saves:
         control.append("save all " + " ".join(saves))
     # waveforms are written before the measures, whose results would shadow nets of the same name
-    control += [f"tran 10n {SETTLE:g} 0 50n", *PRINT_TEMPERATURE, *extra]
+    # uic: from the zero state of the unpowered block, as in every bench that ramps the supply
+    control += [f"tran 10n {SETTLE:g} 0 50n uic", *PRINT_TEMPERATURE, *extra]
     control += [f"meas tran {name} find {probe} at={AT:g}" for name, probe in probes.items()]
     control.append(".endc")
     deck = "\n".join([title, set_conditions(header or ctx.header, temp, vdd), netlist, deck_body, *control, ".end"])

@@ -31,7 +31,8 @@ Vsense3 isnk1 oset 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 10n 103u 0 50n
+* uic starts from the zero state of the unpowered block, whose operating point is degenerate
+tran 10n 103u 0 50n uic
 let sim_temp = mean(v(sim_temp))
 let corner_temp = mean(v(corner_temp))
 print sim_temp corner_temp

@@ -18,7 +18,8 @@ set wr_singlescale
 * Tight truncation error, as in the wake bench: with ngspice's default one mismatch sample (30
 * at tt) stopped on "Timestep too small" 0.4 us after the top of the first ramp.
 option trtol=0.05
-tran 5n 120u 0 20n
+* uic starts from the zero state of the unpowered block, whose operating point is degenerate
+tran 5n 120u 0 20n uic
 let sim_temp = mean(v(sim_temp))
 let corner_temp = mean(v(corner_temp))
 print sim_temp corner_temp

@@ -15,7 +15,8 @@ Renable vdda en 1k
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 10n 2.08m 0 100n
+* uic starts from the zero state of the unpowered block, whose operating point is degenerate
+tran 10n 2.08m 0 100n uic
 let sim_temp = mean(v(sim_temp))
 let corner_temp = mean(v(corner_temp))
 print sim_temp corner_temp

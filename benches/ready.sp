@@ -19,7 +19,8 @@ set wr_vecnames
 set wr_singlescale
 * same truncation error as the wake bench, so that the two read the same waveforms
 option trtol=0.05
-tran 5n 45u 0 20n
+* uic starts from the zero state of the unpowered block, whose operating point is degenerate
+tran 5n 45u 0 20n uic
 let sim_temp = mean(v(sim_temp))
 let corner_temp = mean(v(corner_temp))
 print sim_temp corner_temp

@@ -40,7 +40,8 @@ set wr_vecnames
 set wr_singlescale
 * trtol=1 and 50 ns steps read the 1 ns turn-off spikes within 0.1% of trtol=0.05 and 20 ns, in half the time
 option trtol=1
-tran 5n {stop:.4g}u 0 50n
+* uic starts from the zero state of the unpowered block, whose operating point is degenerate
+tran 5n {stop:.4g}u 0 50n uic
 let sim_temp = mean(v(sim_temp))
 let corner_temp = mean(v(corner_temp))
 print sim_temp corner_temp

@@ -25,7 +25,8 @@ Renable enable en 1k
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 5n 307.5u 0 20n
+* uic starts from the zero state of the unpowered block, whose operating point is degenerate
+tran 5n 307.5u 0 20n uic
 let sim_temp = mean(v(sim_temp))
 let corner_temp = mean(v(corner_temp))
 print sim_temp corner_temp

@@ -21,7 +21,8 @@ set wr_singlescale
 * the 1% band. At ff_hot a 20 ns step with the default trtol read 1.06 us; with trtol=0.05,
 * halving the step to 10 ns moves it from 1.1912 to 1.1921 us (0.08%), against 1.1928 us at 0.625 ns.
 option trtol=0.05
-tran 5n 45u 0 20n
+* uic starts from the zero state of the unpowered block, whose operating point is degenerate
+tran 5n 45u 0 20n uic
 let sim_temp = mean(v(sim_temp))
 let corner_temp = mean(v(corner_temp))
 print sim_temp corner_temp

@@ -2,9 +2,14 @@
 .subckt mikab_core vdda vssa pg ta tb nbias
 
 * current sources
-xmp1 ta pg vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24 um2 for about 1 mV of VT mismatch, W/L of 1.5 keeps it saturated at ss_cold
-xmp2 tb pg vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to MP1
-xmp3 nbias pg vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to MP1, so nbias carries I0 with no lag
+* Each of MP1 to MP3 is two W=3 units, as they are drawn in the ABCCBA row. The units sit in
+* another model bin than one W=6 device, so the schematic keeps them as drawn.
+xmp1a ta pg vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MP1 is 24 um2 in two units for about 1 mV of VT mismatch, W/L of 1.5 keeps it saturated at ss_cold
+xmp1b ta pg vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ second unit of MP1
+xmp2a tb pg vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to MP1
+xmp2b tb pg vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ second unit of MP2
+xmp3a nbias pg vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to MP1, so nbias carries I0 with no lag
+xmp3b nbias pg vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ second unit of MP3
 
 * nbias diode
 xmn nbias nbias vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 uA at tt sets the 2 um per uA scale of every nbias tail

@@ -166,13 +166,15 @@ def draw(layout):
     via(top, risers["tb"], bleed_drain[1])
 
     # MP1 to MP3 as equal units, ABCCBA, with a dummy at each end
-    mp = parts["xmp1"]
-    unit_w = mp.params["w"] / MP_UNITS
+    mp = parts["xmp1a"]
+    unit_w = mp.params["w"]
     mos = devices.mos(layout, mp.model, unit_w, mp.params["l"])
     gate, drain, source = pin(mos, "g"), pin(mos, "d"), pin(mos, "s")
     pitch = math.ceil((source.right + MOS_GAP) / 0.05) * 0.05
     py = 40.3
-    sequence = [None, "xmp1", "xmp2", "xmp3", "xmp3", "xmp2", "xmp1", None]
+    sequence = [None, "xmp1a", "xmp2a", "xmp3a", "xmp3b", "xmp2b", "xmp1b", None]
+    if sum(name.startswith("xmp") for name in parts) != 3 * MP_UNITS:
+        raise ValueError("MP1 to MP3 are not each two units")
     tracks = {"pg": py + gate.center().y, "ta": py - 1.45, "tb": py - 2.05, "nbias": py - 2.65}
     starts = {}
     for k, name in enumerate(sequence):

@@ -115,7 +115,7 @@ def settled(circuit, folder, nets=SETTLE_NETS, settle=SETTLE_TIME):
 
     The circuit's supply must be a source with a DC value and a ramp from 0 V at t = 0.
     """
-    control = [".control", "set num_threads=1", f"tran 20n {settle:g} 0 50n", *PRINT_TEMPERATURE]
+    control = [".control", "set num_threads=1", f"tran 20n {settle:g} 0 50n uic", *PRINT_TEMPERATURE]
     for index, net in enumerate(nets):
         probe = net if net.startswith(("v(", "i(")) else f"v({net})"
         control.append(f"meas tran settled{index} find {probe} at={settle * 0.99:g}")
@@ -158,7 +158,7 @@ def nodesets(circuit, folder, settle=SETTLE_TIME):
     a DC value and a ramp from 0 V at t = 0.
     """
     # only the last 0.5% of the run is kept
-    control = [".control", "set num_threads=1", f"tran 20n {settle:g} {settle * 0.995:g} 50n",
+    control = [".control", "set num_threads=1", f"tran 20n {settle:g} {settle * 0.995:g} 50n uic",
                *PRINT_TEMPERATURE, "set filetype=ascii", "write settle.raw", ".endc"]
     folder = Path(folder)
     run("\n".join([circuit, *control, ".end"]), folder, "settle")
