@@ -11,7 +11,7 @@ CONFIG := signoff/mikab.toml
 LAYOUT := signoff/mikab_bgr.toml
 LIMITS := signoff/mikab.limits.toml
 
-.PHONY: all deps gds extracted netlists sim test pytest signoff crossings mismatch schematic model-records clean
+.PHONY: all deps gds extracted netlists sim test pytest signoff crossings mismatch schematic model-records branches clean
 
 all: netlists
 
@@ -71,6 +71,12 @@ schematic: deps netlists
 # trimmed current over temperature, yield and noise, committed in doc/records/model.rst
 model-records: deps netlists
 	$(PYTHON) -m model.records
+
+# supply current of each block at tt on the restored schematics, for the datasheet
+branches: deps netlists
+	$(PYTHON) -m mikab.restore --limits $(LIMITS) --out build/schematic/netlists \
+	  cells/mikab_bgr.spice+cells/mikab_qualifier.spice+cells/mikab_uvlo.spice+cells/mikab_startup.spice+cells/mikab_core.spice+cells/mikab_ready.spice
+	$(PYTHON) doc/branches.py
 
 clean:
 	rm -rf build

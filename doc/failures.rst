@@ -369,3 +369,36 @@ worst output deviation against 1.27% before:
 *Fix.* None yet. Meeting the row needs a converter loop with several times its bandwidth or a
 fast supply monitor, both beyond this cut. The row ``ready_brownout`` stays in
 ``signoff/pending`` with its figures.
+
+A mismatch sample that never started
+------------------------------------
+
+*Seen.* In 30 fixed-seed mismatch samples of the wake bench at tt (schematic of the reference),
+sample 20 drew 36 uA with every output at zero for 20 us, and then stopped on "Timestep too
+small" with vbg at -290 V. It ran through when ngspice was started by hand, and failed again
+under signoff's HSPICE compatibility mode.
+
+*Cause.* The transient's first operating point is taken with the supply at 0 V, where every
+net of the block floats on the simulator's gmin. In that sample the solver landed on a
+res_xhigh_po false solution with OTA1's tail node at 1.2 MV, and during the supply ramp vbg
+and Q1's emitter fell to -0.28 V, from where the core never started. The state is the
+simulator's, not the circuit's.
+
+*Fix.* Every transient that starts from an unpowered block starts from its zero state
+(``tran ... uic``): the decks, the settling runs of the AC and noise benches, and the model's
+block runs. Sample 20 then starts and settles like the others. Raising gmin to 1e-11 S also
+cleared it and was not taken, because it adds a conductance to every node.
+
+Schematic and drawing of the core's current sources
+---------------------------------------------------
+
+*Seen.* On the extraction, ready rose 0.73 us later at ss_cold than on the schematic (4.96
+against 4.23 us), 40 ns short of its 5 us bound, while the wake-up hardly moved.
+
+*Cause.* MP1 to MP3 were one W=6 device each in the schematic and two W=3 units each in the
+drawn ABCCBA row. The units fall in another model bin, so pg sat 19 mV higher on the
+extraction, and the ready flag's small copy of I0, which does not share that bin, ran weak.
+
+*Fix.* The schematic now holds MP1 to MP3 as the drawn units, and the ready capacitor was sized
+against the extraction (W=6.8 instead of 8 um): ready rises 3.16, 4.58 and 2.23 us after en at
+tt, ss_cold and ff_hot on the extraction, against wake-up times of 2.10, 2.96 and 1.23 us.
