@@ -71,6 +71,7 @@ let k = 0
 let first = -1
 let sets = 0
 let enf_short_min = 99
+let enq_quiet_min = 99
 dowhile k < 16
   let ta = t0 + k*per
   let tb = ta + per - 0.1e-6
@@ -91,6 +92,9 @@ dowhile k < 16
     if window_enf < enf_short_min
       let enf_short_min = window_enf
     end
+    if window_min < enq_quiet_min
+      let enq_quiet_min = window_min
+    end
   end
   let k = k + 1
 end
@@ -103,7 +107,7 @@ if first >= 0
   end
 end
 let filter_off_us = (first_rise - first_fall)*1e6
-print filter_ns filter_sets filter_monotonic enf_short_min filter_off_us
+print filter_ns filter_sets filter_monotonic enf_short_min enq_quiet_min filter_off_us
 
 * off time of the 30 ns pulse
 let ta = t0 + 10*per

@@ -7,7 +7,7 @@ xenpn enp enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 
 * off-state clamps
 xcpg pg enp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short channel, resets pg well inside a 0.2 us off time
-xcvpg vpg enp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, resets vpg within 0.2 us, inside the qualifier's 0.4 us off time
+xcvpg vpg enp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, resets vpg within 0.2 us, inside the qualifier's 0.3 us off time
 xcnb nbias enb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short channel, as xcpg
 xcvng vng enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so the sinks see no kick from a sharp enb
 

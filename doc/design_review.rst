@@ -259,3 +259,88 @@ Repairs after the first landing
        time from 1.1912 to 1.1921 us (0.08%), and a 0.625 ns step gives 1.1928 us. With
        the default ``trtol`` a 20 ns step read 1.06 us.
      - ``benches/wake.sp``
+
+Clean restarts, the ready flag and the nanoamp range
+----------------------------------------------------
+
+The plan's sections on clean restarts and the nanoamp range had a review of their own, from
+the specification, the plan, the kit notes and the landed cells, by reading and calculation.
+DR19 and DR21 belong to the nanoamp range, which is not built yet, and stay open with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 12 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result now
+   * - DR15
+     - Holding the outputs off through vpc and vnc until ready cuts MPV's cascode too, so vr
+       falls, OTA2 drives vpg to vssa and every unit sees a VSG near vdda on release.
+     - blocks the peak and ready rows
+     - The outputs are not gated. Every restart passes through the full off state instead:
+       the enable qualifier turns any en low pulse over about 20 ns into at least 0.43 us of
+       off state, and the lock-out restarts the block through the same timer after a sag.
+     - ``glitch`` and ``brownout`` peak rows at three corners
+     - RESULT_DR15
+   * - DR16
+     - ready a fixed 0.2 to 0.5 us after the start-up's release is high at ss_cold while the
+       core and converter loops still need about 2.5 us.
+     - blocks the ready row
+     - ready is timed by a copy of I0 (about I0/14 into a 6.8 by 10 um gate), which carries
+       nothing until the core's current comes up, so the delay counts from the start-up's
+       release and tracks the core over the corners.
+     - ready rows of wake, toggle, glitch and brownout, 30 samples at tt
+     - RESULT_DR16
+   * - DR17
+     - A 10 ns en pulse that the qualifier filters still reached the OTAs' and the mirror's
+       clamps on raw en, lifting pg and cutting the output cascodes for about 0.5 us.
+     - blocks the glitch row
+     - One qualifier at the top of mikab_bgr makes enq and enb for every clamp and switch.
+       A netlist test checks that only the qualifier's gates see en.
+     - ``tests/test_enable.py``; ``glitch`` with pulses of 10 to 18 ns
+     - RESULT_DR17
+   * - DR18
+     - One current-starved inverter into a capacitor as filter and stretcher gives an off time
+       of (T - 20 ns)(1 + Idn/Iup), 30 to 75 ns for pulses of 22 to 25 ns.
+     - blocks the glitch row
+     - A regenerative qualifier: the filtered edge sets a latch (enq is a NOR of the filtered
+       en, the lock-out and the latch), and a separate timer of 8.5 by 8.5 um of gate charged
+       through a W=0.42 L=18 device releases it after 0.43 us at ff_hot, 0.50 us at tt and
+       0.65 us at ss_cold. The filter sets the latch from 18, 20 and 24 ns. A planted fault
+       draws the timer's capacitor at a tenth of its area.
+     - ``glitch`` from 10 to 60 ns in 2 ns steps at three corners; ``benches/qualifier.sp``;
+       fault ``qualifier_timer_capacitor``
+     - RESULT_DR18
+   * - DR19
+     - The nanoamp range needs about 89 MOhm of res_xhigh_po and 150 um2 mirror units, so the
+       area and the 25 nA goal cannot both hold.
+     - blocks the nanoamp area and supply goals
+     - Core near 12 to 14 nA, supply limit 50 nA, area 25,000 um2.
+     - the nanoamp rows, once built
+     - open: the nanoamp range is not built (``signoff/pending``)
+   * - DR20
+     - A lock-out with a fixed trip of 1.25 to 1.55 V against a block that loses regulation at
+       1.30 to 1.35 V at ss_cold.
+     - degrades the brownout row
+     - The trip follows a replica of the reference's headroom: a diode of MP's kind puts a
+       node one VSG below vdda, and the lock-out trips when that node falls under the floor
+       that OTA1's sink needs, about 0.3 V. The whole circuit loses 1% of its current at about
+       1.26 V at every corner, and the falling trip lies at 1.36 to 1.47 V over the three
+       corners and four crossings, with 57 to 70 mV of hysteresis.
+     - ``brownout`` with depths from 1.55 to 1.30 V in 25 mV steps, and to 1 V and 0 V;
+       ``benches/uvlo.sp``
+     - RESULT_DR20
+   * - DR21
+     - ``coexist`` with an ideal supply and one cycle cannot fail.
+     - degrades the isolation row
+     - vdda through a real source impedance, ten bursts.
+     - ``coexist``, once the nanoamp range is built
+     - open: not built
+
+The qualifier adds almost nothing to the wake-up after a long off time, because its timer ran
+out during the off time and enq follows en within 5 to 8 ns. After a fast supply ramp it adds the
+lock-out's release and the timer, 0.5 to 1.6 us.

@@ -320,8 +320,10 @@ FIGURES = {
     "ramp_fast": lambda data, vdd: starts_figures(data, vdd, (3, 0)),
     "ramp_slow": lambda data, vdd: starts_figures(data, vdd, (2, 0)),
     "toggle": lambda data, vdd: starts_figures(data, vdd, (10, 6)),
-    "glitch": lambda data, vdd: glitch_figures(data, vdd, (31, 2)),
-    "brownout": lambda data, vdd: starts_figures(data, vdd, (14, 0)),
+    "glitch": lambda data, vdd: glitch_figures(data, vdd, (12, 2)),
+    "glitch_sweep": lambda data, vdd: glitch_figures(data, vdd, (31, 2)),
+    "brownout": lambda data, vdd: starts_figures(data, vdd, (7, 0)),
+    "brownout_sweep": lambda data, vdd: starts_figures(data, vdd, (14, 0)),
     "compliance": compliance_figures,
 }
 

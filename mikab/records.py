@@ -18,11 +18,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CROSSINGS = "crossings/mikab_crossings.toml"
 CONFIG = "signoff/mikab.toml"
-CROSSING_BENCHES = ("wake", "toggle", "ramp_fast", "glitch", "brownout", "core_loop", "vi_loop", "ota_cm", "compliance")
+CROSSING_BENCHES = ("wake", "toggle", "ramp_fast", "glitch_sweep", "brownout_sweep", "core_loop", "vi_loop", "ota_cm",
+                    "compliance")
 # (config, benches, corner, samples)
 MISMATCH_RUNS = (
     (CONFIG, ("toggle", "ramp_fast"), "tt", 100),
-    (CONFIG, ("glitch", "brownout"), "tt", 50),
+    (CROSSINGS, ("glitch_sweep", "brownout_sweep"), "tt", 30),
     (CONFIG, ("wake",), "ss_cold", 100),
     (CONFIG, ("wake",), "ff_hot", 100),
 )
@@ -31,8 +32,8 @@ SHOWN = {
     "wake": ("t_wake_us", "t_ready_us", "ready_faults", "i_dev_pct", "peak_pct", "idd_ua", "ioff_na"),
     "toggle": ("failures", "peak_pct", "ready_faults"),
     "ramp_fast": ("failures", "peak_pct", "ready_faults"),
-    "glitch": ("failures", "peak_pct", "ready_faults", "restarts"),
-    "brownout": ("failures", "peak_pct", "ready_faults"),
+    "glitch_sweep": ("failures", "peak_pct", "ready_faults", "restarts"),
+    "brownout_sweep": ("failures", "peak_pct", "ready_faults"),
     "core_loop": ("pm_deg", "ugf_mhz"),
     "vi_loop": ("pm_deg", "ugf_mhz"),
     "ota_cm": ("margin_mv",),

@@ -96,8 +96,8 @@ from mikab import records  # noqa: E402
 GOOD = {
     "tt": "toggle tt mismatch: failures=0, peak_pct=100.1..118.3(sigma 4.3)\n"
           "ramp_fast tt mismatch: failures=0, peak_pct=114.1..154.4(sigma 8.6)\n"
-          "glitch tt mismatch: failures=0, peak_pct=100.2..112.5(sigma 2.1), ready_faults=0\n"
-          "brownout tt mismatch: failures=0, peak_pct=101.0..120.4(sigma 3.3), ready_faults=0\n"
+          "glitch_sweep tt mismatch: failures=0, peak_pct=100.2..112.5(sigma 2.1), ready_faults=0\n"
+          "brownout_sweep tt mismatch: failures=0, peak_pct=101.0..120.4(sigma 3.3), ready_faults=0\n"
           "row startup_toggle_mismatch, met: 0 (at most 0) at tt sample 1\n",
     "ss_cold": "wake ss_cold mismatch: t_wake_us=2.84..3.80(sigma 0.21)\nrow wake_time, met: 2.98 us (at most 5) at ss_cold\n",
     "ff_hot": "wake ff_hot mismatch: t_wake_us=1.04..1.56(sigma 0.12)\nrow wake_time, met: 1.29 us (at most 5) at ff_hot\n",
