@@ -46,10 +46,12 @@ CONTROL = """\
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-* trtol=1 and 50 ns steps read the 1 ns turn-off spikes within 0.1% of trtol=0.05 and 20 ns, in half the time
+* trtol=1 is tighter than ngspice's default and looser than the wake bench's. With 50 ns steps
+* one glitch run at ff_hot stopped on "Timestep too small", and the 1 ns turn-off peaks moved by
+* up to 15% of I0 with the step settings, so the steps stay at 20 ns.
 option trtol=1
 * uic starts from the zero state of the unpowered block, whose operating point is degenerate
-tran 5n {stop:.4g}u 0 50n uic
+tran 5n {stop:.4g}u 0 20n uic
 let sim_temp = mean(v(sim_temp))
 let corner_temp = mean(v(corner_temp))
 print sim_temp corner_temp

@@ -8,7 +8,7 @@
 xcopy ramp pg vdda vdda sky130_fd_pr__pfet_01v8 w=0.6 l=12 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ about I0/14 from 7 um2 of gate on pg, wide enough to track I0 over the corners (at W=0.42 it runs 37% high at ss_cold)
 
 * timing capacitor
-xcap vssa ramp vssa vssa sky130_fd_pr__nfet_01v8 w=6.4 l=10 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ ready 4.6 us after en at ss_cold on the extraction, under 5 us with the slowest wake-up inside it
+xcap vssa ramp vssa vssa sky130_fd_pr__nfet_01v8 w=5.4 l=10 ad=1.57 as=1.57 pd=11.58 ps=11.58 $ ready 4.0 us after enq at ss_cold on the extraction, so under 5 us after en with the 0.5 us restart timer ahead of it
 xclear ramp enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 logic
 
 * threshold
