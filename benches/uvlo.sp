@@ -31,7 +31,8 @@ Csuvb suvb 0 20f
 .save v(vdda) v(uvb) i(vsupply) v(rvdda) v(ruvb) v(svdda) v(suvb)
 .control
 set num_threads=1
-tran 5n 1.2m 0 20n
+* All three copies start from the zero state, as a block does after a long time unpowered.
+tran 5n 1.2m 0 20n uic
 
 let half = v(uvb) - v(vdda)/2
 let rhalf = v(ruvb) - v(rvdda)/2
@@ -101,10 +102,10 @@ let missing = missing + (t_sstart = mark) + (t_slow13 = mark) + (ramp_low_v = ma
 
 * figures
 * detect_ns is negative when uvb rises before vdda has fallen to the slow trip. ramp_high_v is
-* the vdda at which uvb first passes vdda/2, ramp_release_us counts from the top of the 1 us
-* ramp. ramp_low_v is the lowest uvb - vdda/2 from then until vdda reaches 1.3 V, so a positive
-* value means uvb stayed high. The slow_ figures are the same on the 1 ms ramp, with the
-* window from 0.1 V above slow_high_v.
+* the vdda at which uvb first passes vdda/2, and release_us counts from the top of the 1 us
+* ramp to uvb's last fall through vdda/2. ramp_low_v is the lowest uvb - vdda/2 from
+* ramp_high_v until vdda reaches 1.3 V, so a positive value means uvb stayed high. The slow_
+* figures are the same on the 1 ms ramp, with the window from 0.1 V above slow_high_v.
 echo
 echo "figures"
 let ioff_na = -1e9*off_a
@@ -112,12 +113,12 @@ let ion_ua = -1e6*on_a
 let hyst_mv = 1e3*(trip_rise_v - trip_fall_v)
 let detect_ns = 1e9*(t_uvb - t_cross)
 let sag_release_us = 1e6*(t_back - (tsag + 6e-6))
-let ramp_release_us = 1e6*(t_release - 1e-6)
+let release_us = 1e6*(t_release - 1e-6)
 print missing
 print trip_fall_v trip_rise_v hyst_mv
 print ion_ua ioff_na glitch_v
 print detect_ns sag_release_us
-print ramp_high_v ramp_release_v ramp_release_us ramp_low_v
+print ramp_high_v ramp_release_v release_us ramp_low_v
 print slow_high_v slow_release_v slow_low_v
 .endc
 .end

@@ -24,37 +24,43 @@ xnd2 nd nb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42
 * OTA1's sink needs. xrep is MP's kind of pfet as a diode, so g sits one VSG below vdda, and
 * the floor is nb less one VGS of xsense, about 0.3 V. g under the floor is a supply under
 * the trip. The floor is a strongly inverted nfet VGS less a weakly inverted lvt one, so it
-* rises with temperature against the fall of the pfet's VSG, and the trip moves by about 90 mV
-* from -20 to 85 C and by under 30 mV with the process.
-xrep g g vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=16 for a VT like MP's, W sets the trip
+* rises with temperature against the fall of the pfet's VSG, and the trip moves by under 70 mV
+* from -20 to 85 C and by about 25 mV with the process.
+* After a fast supply ramp g starts near vdda and only xsink brings it down, so the pfet gates
+* on g are kept small. A W=2 L=16 replica held uvb high for 1 us after a 1 us ramp at ss_cold.
+xrep g g vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=8 for a small gate, VT 30 to 50 mV under MP's at every corner, L sets the trip
 xsink g nb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twice the bias through the replica
 
 * floor comparator
 * s is high at good supply. xsense conducts once g drops under the floor and pulls s down
 * against a small copy of the replica's current.
-xsense s nb g vssa sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ lvt in weak inversion, W centres the trip at 1.42 V
-xpull s g vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow, so two thirds of the replica's current at the trip
+xsense s nb g vssa sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ lvt in weak inversion, W centres the trip
+xpull s g vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=16 for a small copy of the replica's current
 
 * hysteresis
-* A third more pull-up while uvb is low, about 60 mV between the trips.
-xhsw hb uvb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
-xh1 h1 g hb vdda sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ three in series, a third of xpull
-xh2 h2 g h1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xh1
-xh3 s g h2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xh1
+* A third more sense current while uvb is high, about 45 mV between the trips. It is switched
+* on the nfet side to keep the extra gate area off g.
+xhyst h nb g vssa sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ a third of xsense
+xhsw s uvb h vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
 
-* nb coupling to vdda
-* g follows a fast supply step one for one through the replica's gate, while nb stood still,
-* so a sag with 1 us edges tripped 140 mV above the slow trip. This pfet, gate at nb and
-* channel at vdda, lets nb follow a part of the step and brings the two trips within 60 mV.
-* It also lifts nb during a fast supply ramp, which releases uvb sooner.
-xnbc vdda nb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.34 pF, near nb's own capacitance to vssa
+* nb coupling
+* The bias alone charges nb far too slowly for a 1 us supply ramp, and with nb low xsink cannot
+* bring g down. Two gate capacitors lift nb during the ramp: xnbc from vdda and xlift from
+* uvb, which follows vdda from about 1 V. xlift is an nfet with uvb on its gate, so it couples
+* only while uvb is high. At good supply it is off, and a sag pulls nb down through xnbc alone,
+* little enough that g still falls under the floor close to the slow trip. When uvb rises on
+* a trip, xlift lifts the floor and speeds the decision. When uvb falls on release, it pulls
+* nb down by about 0.3 V for a microsecond. That holds the comparator on the good side, and a
+* sag within that microsecond trips late.
+xnbc vdda nb vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=10 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ more trips late in a sag, less releases late after a ramp
+xlift nb uvb nb vssa sky130_fd_pr__nfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 0.25 pF while uvb is high, W against the load on uvb
 
 * start state
 * s is held at vdda while enf is low, and g floats up to within a VT of vdda, so the
 * comparator starts on the good side when enf rises. xsense cannot conduct before g has
 * come down to its final level, and that level is above the floor at good supply.
 xsreset s enf vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 for low leakage
-xnbreset nb enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties xnbc, whose charge would otherwise leak out through the diode for a millisecond
+xnbreset nb enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties xnbc and xlift, whose charge would otherwise leak out through the diode for a millisecond
 
 * output
 * The pull-up is lvt so that uvb follows a supply ramp from about 1 V, and its gate is small
