@@ -317,7 +317,7 @@ block, and a collapsing supply cannot drive any clamp at all.
 
 *Fix.* Every restart now passes through the full off state. The enable qualifier filters en
 low pulses under about 20 ns and turns every longer one into at least 0.43 us of off state
-(a latch and a timer), and the lock-out holds the block off below 1.36 to 1.47 V and restarts it
+(a latch and a timer), and the lock-out holds the block off below 1.40 to 1.47 V and restarts it
 through the same timer once the supply is back. Raw en reaches only the qualifier
 (``tests/test_enable.py``). The glitch and brownout benches cover both classes at every corner.
 

@@ -36,10 +36,9 @@ PAIRS = [
      ("xinp", "xfup", "xfbp1", "xfbp2", "xfbpf", "xefp", "xefq", "xqp1", "xqp2", "xqp3", "xkp1", "xkp2",
       "xlbp", "xqbp", "xtp1", "xtp2", "xtp3", "xebp")),
     ("xuvlo",
-     ("xenn", "xnd1", "xnd2", "xsink", "xsense", "xnbreset", "xdown"),
+     ("xenn", "xnd1", "xnd2", "xsink", "xsense", "xhyst", "xhsw", "xnbreset", "xdown"),
      ("xenp", "xbs", "xb1", "xb2", "xb3")),
-    ("xuvlo", (), ("xb4", "xrep", "xpull", "xhsw", "xsreset", "xup", "xenable")),
-    ("xuvlo", (), ("xh1", "xh2", "xh3", "xnbc")),
+    ("xuvlo", ("xlift",), ("xb4", "xrep", "xpull", "xnbc", "xsreset", "xup", "xenable")),
 ]
 
 # The core's gate node takes the lowest track of its pair, over the vssa ring, with a vssa track
