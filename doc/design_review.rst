@@ -282,7 +282,7 @@ DR19 and DR21 belong to the nanoamp range, which is not built yet, and stay open
        falls, OTA2 drives vpg to vssa and every unit sees a VSG near vdda on release.
      - blocks the peak and ready rows
      - The outputs are not gated. Every restart passes through the full off state instead:
-       the enable qualifier turns any en low pulse over about 20 ns into at least 0.43 us of
+       the enable qualifier turns any en low pulse over about 20 ns into at least 0.33 us of
        off state, and the lock-out restarts the block through the same timer after a sag.
      - ``glitch`` and ``brownout`` peak rows at three corners
      - RESULT_DR15
@@ -290,7 +290,7 @@ DR19 and DR21 belong to the nanoamp range, which is not built yet, and stay open
      - ready a fixed 0.2 to 0.5 us after the start-up's release is high at ss_cold while the
        core and converter loops still need about 2.5 us.
      - blocks the ready row
-     - ready is timed by a copy of I0 (about I0/14 into a 6.8 by 10 um gate), which carries
+     - ready is timed by a copy of I0 (about I0/14 into a 5.4 by 10 um gate), which carries
        nothing until the core's current comes up, so the delay counts from the start-up's
        release and tracks the core over the corners.
      - ready rows of wake, toggle, glitch and brownout, 30 samples at tt
@@ -308,12 +308,15 @@ DR19 and DR21 belong to the nanoamp range, which is not built yet, and stay open
        of (T - 20 ns)(1 + Idn/Iup), 30 to 75 ns for pulses of 22 to 25 ns.
      - blocks the glitch row
      - A regenerative qualifier: the filtered edge sets a latch (enq is a NOR of the filtered
-       en, the lock-out and the latch), and a separate timer of 8.5 by 8.5 um of gate charged
-       through a W=0.42 L=18 device releases it after 0.43 us at ff_hot, 0.50 us at tt and
-       0.65 us at ss_cold. The filter sets the latch from 18, 20 and 24 ns. A planted fault
-       draws the timer's capacitor at a tenth of its area.
-     - ``glitch`` from 10 to 60 ns in 2 ns steps at three corners; ``benches/qualifier.sp``;
-       fault ``qualifier_timer_capacitor``
+       en, the lock-out and the latch), and a separate timer of 7.4 by 7.4 um of gate charged
+       through a W=0.42 L=18 device releases it after 0.33 us at ff_hot, 0.39 us at tt and
+       0.50 us at ss_cold. A Schmitt trigger on the filter node and a light latch node keep
+       a pulse just short of the filter's width from pulling enq half down. In the block
+       testbench the filter sets the latch from 16, 18 and 20 ns at ff_hot, tt and ss_cold. A
+       planted fault draws the timer's capacitor at a tenth of its area.
+     - ``glitch`` at three corners (10 to 30 ns around the filter, 60 ns and 1 us); the
+       crossing and mismatch records' sweep from 10 to 60 ns in 2 ns steps;
+       ``benches/qualifier.sp``; fault ``qualifier_timer_capacitor``
      - RESULT_DR18
    * - DR19
      - The nanoamp range needs about 89 MOhm of res_xhigh_po and 150 um2 mirror units, so the
@@ -329,10 +332,10 @@ DR19 and DR21 belong to the nanoamp range, which is not built yet, and stay open
      - The trip follows a replica of the reference's headroom: a diode of MP's kind puts a
        node one VSG below vdda, and the lock-out trips when that node falls under the floor
        that OTA1's sink needs, about 0.3 V. The whole circuit loses 1% of its current at about
-       1.26 V at every corner, and the falling trip lies at 1.36 to 1.47 V over the three
-       corners and four crossings, with 57 to 70 mV of hysteresis.
-     - ``brownout`` with depths from 1.55 to 1.30 V in 25 mV steps, and to 1 V and 0 V;
-       ``benches/uvlo.sp``
+       1.26 V at every corner, and the falling trip lies at 1.40 to 1.47 V over the three
+       corners and four crossings, with 37 to 50 mV of hysteresis (``benches/uvlo.sp``).
+     - ``brownout`` with depths from 1.5 to 1.35 V in 50 mV steps, and to 1 V and 0 V; the
+       crossing record's sweep in 25 mV steps from 1.55 to 1.30 V
      - RESULT_DR20
    * - DR21
      - ``coexist`` with an ideal supply and one cycle cannot fail.

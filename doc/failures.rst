@@ -316,7 +316,7 @@ directly and others through the start-up's logic, so a short pulse reset only pa
 block, and a collapsing supply cannot drive any clamp at all.
 
 *Fix.* Every restart now passes through the full off state. The enable qualifier filters en
-low pulses under about 20 ns and turns every longer one into at least 0.43 us of off state
+low pulses under about 20 ns and turns every longer one into at least 0.33 us of off state
 (a latch and a timer), and the lock-out holds the block off below 1.40 to 1.47 V and restarts it
 through the same timer once the supply is back. Raw en reaches only the qualifier
 (``tests/test_enable.py``). The glitch and brownout benches cover both classes at every corner.
@@ -335,7 +335,7 @@ units' gate capacitance pushed that charge through the outputs into their 2 pF l
 
 *Fix.* The cascode clamps are slow on purpose: the vpc clamp is W=1 L=0.5 (vpc up in about
 5 ns, still before the vpg clamp) and the vnc clamp W=0.42 L=4, and the vpg and vng clamps are
-W=0.42 L=1. The qualifier's timer keeps every off state at least 0.43 us, so the slower clamps
+W=0.42 L=1. The qualifier's timer keeps every off state at least 0.33 us, so the slower clamps
 still finish. Turn-off peaks fell to 113 to 117% at tt (glitch bench, schematic of the
 reference).
 
@@ -399,6 +399,25 @@ against 4.23 us), 40 ns short of its 5 us bound, while the wake-up hardly moved.
 drawn ABCCBA row. The units fall in another model bin, so pg sat 19 mV higher on the
 extraction, and the ready flag's small copy of I0, which does not share that bin, ran weak.
 
-*Fix.* The schematic now holds MP1 to MP3 as the drawn units, and the ready capacitor was sized
-against the extraction (W=6.8 instead of 8 um): ready rises 3.16, 4.58 and 2.23 us after en at
-tt, ss_cold and ff_hot on the extraction, against wake-up times of 2.10, 2.96 and 1.23 us.
+*Fix.* The schematic now holds MP1 to MP3 as the drawn units, and the ready capacitor is
+sized against the extraction. It went from W=8 to 5.4 um in two steps: the second because a
+restart after a glitch adds the qualifier's timer (0.5 us at ss_cold) ahead of the ready delay,
+and ready came 4.97 to 5.0 us after en there. The figures are in the README.
+
+A glitch at the filter's edge that moved the outputs
+----------------------------------------------------
+
+*Seen.* On the extraction at ss_cold, en low pulses of 26 and 30 ns neither restarted the block
+nor left it alone: the outputs moved by 1.3% for 0.3 us while ready stayed high. The block
+testbench of the qualifier, on its own with 60 fF loads, showed no such window in 2 ns steps.
+
+*Cause.* The filter node stopped just short of its inverter's threshold when en came back, and
+the inverter gave a runt on filtb. enq was itself the latch node, and with its wire and clamp
+gates the NOR pulled it half down and let it go before keep could latch. The half-low enq
+moved the cascode and OTA clamps.
+
+*Fix.* A Schmitt trigger on the filter node, so filtb either stays low or switches fully, and
+the latch on a light node (enl) with a two-stage buffer onto enq. The filter's pull-down went
+from L=10 to 7 to keep the width near 20 ns against the Schmitt's lower threshold. The block
+testbench now reads no dip of enq in any filtered pulse, and the glitch bench on the extraction
+no ready fault at any corner.
