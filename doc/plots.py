@@ -233,6 +233,45 @@ def spread(spec):
     save(figure, "spread.png")
 
 
+# restart after an en glitch
+
+def glitch(spec, corner="tt", width_ns=30):
+    """The glitch bench's restart after its 30 ns pulse: en, ready and two outputs."""
+    data = read_wrdata(spec / "glitch" / corner / "glitch.dat")
+    time, en = data["time"], data["en"]
+    vdd = data["vdda"][-1]
+    falls = []
+    after = 0.0
+    while True:
+        try:
+            fall = crossing(time, en, vdd / 2, rising=False, after=after)
+        except ValueError:
+            break
+        rise = crossing(time, en, vdd / 2, rising=True, after=fall)
+        falls.append((fall, rise))
+        after = rise
+    picked = [fall for fall, rise in falls if abs((rise - fall) * 1e9 - width_ns) < 1]
+    if not picked:
+        raise ValueError(f"glitch/{corner}: no {width_ns} ns pulse in the record")
+    start = picked[0]
+    keep = (time > start - 0.5e-6) & (time < start + 5.5e-6)
+    shown = (time[keep] - start) * 1e6
+    figure, axis = new_figure()
+    axis.plot(shown, data["src0"][keep] * 1e6, label="isrc0")
+    axis.plot(shown, data["snk0"][keep] * 1e6, "--", label="isnk0")
+    axis.set_xlabel(f"time after en falls for {width_ns} ns (us)")
+    axis.set_ylabel("output current (uA)")
+    flags = axis.twinx()
+    flags.plot(shown, en[keep], color="grey", linewidth=0.8, label="en")
+    flags.plot(shown, data["ready"][keep], color="black", linewidth=0.8, label="ready")
+    flags.set_ylabel("en, ready (V)")
+    axis.set_title(f"Restart after a {width_ns} ns glitch on en, {corner}, extracted reference")
+    lines = axis.get_legend_handles_labels()
+    more = flags.get_legend_handles_labels()
+    axis.legend(lines[0] + more[0], lines[1] + more[1], fontsize=7, loc="center right")
+    save(figure, "glitch.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default=str(ROOT / "build" / "signoff" / "mikab"),
@@ -245,6 +284,7 @@ def main():
     trim_code(spec)
     noise(spec)
     spread(spec)
+    glitch(spec)
     return 0
 
 
