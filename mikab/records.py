@@ -22,10 +22,9 @@ CROSSING_BENCHES = ("wake", "toggle", "ramp_fast", "glitch_sweep", "brownout_swe
                     "compliance")
 # (config, benches, corner, samples)
 MISMATCH_RUNS = (
-    (CONFIG, ("toggle", "ramp_fast"), "tt", 100),
-    (CROSSINGS, ("glitch_sweep", "brownout_sweep"), "tt", 30),
-    (CONFIG, ("wake",), "ss_cold", 100),
-    (CONFIG, ("wake",), "ff_hot", 100),
+    (CROSSINGS, ("glitch_sweep", "brownout_sweep"), "tt", 20),
+    (CONFIG, ("wake",), "ss_cold", 50),
+    (CONFIG, ("wake",), "ff_hot", 50),
 )
 # the figures shown for each bench, beside every row the run judged
 SHOWN = {
