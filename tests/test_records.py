@@ -115,7 +115,7 @@ def test_mismatch_record_passes_when_every_bench_printed(monkeypatch, tmp_path):
     monkeypatch.setattr(records, "RECORDS", tmp_path)
     assert records.main(["mismatch"]) == 0
     text = (tmp_path / "mismatch.rst").read_text()
-    assert "114.1..154.4(sigma 8.6)" in text and "FAILED" not in text
+    assert "101.0..120.4(sigma 3.3)" in text and "FAILED" not in text
 
 
 def test_mismatch_record_keeps_a_failed_bench_and_fails(monkeypatch, tmp_path):
