@@ -386,8 +386,12 @@ simulator's, not the circuit's.
 
 *Fix.* Every transient that starts from an unpowered block starts from its zero state
 (``tran ... uic``): the decks, the settling runs of the AC and noise benches, and the model's
-block runs. Sample 20 then starts and settles like the others. Raising gmin to 1e-11 S also
-cleared it and was not taken, because it adds a conductance to every node.
+block runs. Sample 20 then started and settled like the others. The zero state alone was not
+enough: in the next clean-clone run one trim point (tt, -20 C, 1.62 V) left nbias at -0.98 V and
+vpg at 2.7 V from the first steps of the supply ramp, and every output stayed at zero, so the
+trimmed error read 100%. Every simulation now also runs with gmin at 1e-11 S instead of ngspice's
+1e-12 S (``[spice]`` in both configurations). That trim point and sample 20 then run normally;
+the extra conductance adds about 1 nA to the off-state current.
 
 Schematic and drawing of the core's current sources
 ---------------------------------------------------
