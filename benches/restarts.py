@@ -10,8 +10,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 EDGE = 1e-9
 
-# glitch: en low pulses, widths between the 50% points. The filter sets the latch from 18 to
-# 24 ns at the three corners; the sweep steps 2 ns from 10 to 60 ns, and CI's deck keeps the
+# glitch: en low pulses, widths between the 50% points. In the whole circuit the filter sets the
+# latch from about 20 to 30 ns over the corners; the sweep steps 2 ns from 10 to 60 ns, and CI's deck keeps the
 # widths around the filter's and a few beyond.
 FIRST_ON = 20e-6
 SPACING = 6e-6

@@ -140,7 +140,7 @@ def trim(spec):
 # trim ladder
 
 def ladder(code):
-    return 1.33 - 0.56 * code / 31
+    return 1.36 - 0.61 * code / 31
 
 
 def trim_code(spec):
