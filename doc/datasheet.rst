@@ -766,9 +766,8 @@ The table splits the supply current at tt by block, with each block's vdda pin f
 its own 0 V source in the wake testbench's deck. It comes from **the schematic** (the restored
 schematics of every block, the reference included), not from the clean-clone run. It was
 printed by ``make branches`` (``doc/branches.py``, ``signoff sim build/branches/branches.toml
-branches --corner tt --samples 0 --out build/branches/run``) on the cells as they stood at
-commit 652056e, before the last changes to the qualifier, the lock-out and the ready flag, and
-was not run again on commit 9a861db. The clean-clone run's total on the extraction is 33.1 uA.
+branches --corner tt --samples 0 --out build/branches/run``) on the cells of commit 782e8ea.
+The clean-clone run's total on the extraction is 33.1 uA.
 
 .. list-table::
    :header-rows: 1
