@@ -265,7 +265,10 @@ Clean restarts, the ready flag and the nanoamp range
 
 The plan's sections on clean restarts and the nanoamp range had a review of their own, from
 the specification, the plan, the kit notes and the landed cells, by reading and calculation.
-DR19 and DR21 belong to the nanoamp range, which is not built yet, and stay open with it.
+DR19 and DR21 belong to the nanoamp range, which is not built yet, and stay open with it. The
+results of this table are from ``signoff run signoff/mikab.toml`` in the clean-clone run of
+``.ci/run`` on commit 782e8ea, on the extracted reference; the rows above keep the figures of
+527dc8e, and the README has the present ones.
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +288,8 @@ DR19 and DR21 belong to the nanoamp range, which is not built yet, and stay open
        the enable qualifier turns any en low pulse over about 20 ns into at least 0.33 us of
        off state, and the lock-out restarts the block through the same timer after a sag.
      - ``glitch`` and ``brownout`` peak rows at three corners
-     - RESULT_DR15
+     - met: peak 110.4, 103.6 and 110.1% in the glitch bench and 103.2, 101.6 and 113.5% in
+       the brownout bench at tt, ss_cold and ff_hot, up to 124.8% in 30 glitch samples
    * - DR16
      - ready a fixed 0.2 to 0.5 us after the start-up's release is high at ss_cold while the
        core and converter loops still need about 2.5 us.
@@ -294,7 +298,9 @@ DR19 and DR21 belong to the nanoamp range, which is not built yet, and stay open
        nothing until the core's current comes up, so the delay counts from the start-up's
        release and tracks the core over the corners.
      - ready rows of wake, toggle, glitch and brownout, 30 samples at tt
-     - RESULT_DR16
+     - met in wake, toggle and glitch at three corners and in 30 samples at tt; ready rises
+       2.82, 4.14 and 1.99 us after en against wake-up times of 2.10, 2.97 and 1.22 us. Missed
+       in brownout, where supply edges move the outputs first (``signoff/pending``)
    * - DR17
      - A 10 ns en pulse that the qualifier filters still reached the OTAs' and the mirror's
        clamps on raw en, lifting pg and cutting the output cascodes for about 0.5 us.
@@ -302,7 +308,8 @@ DR19 and DR21 belong to the nanoamp range, which is not built yet, and stay open
      - One qualifier at the top of mikab_bgr makes enq and enb for every clamp and switch.
        A netlist test checks that only the qualifier's gates see en.
      - ``tests/test_enable.py``; ``glitch`` with pulses of 10 to 18 ns
-     - RESULT_DR17
+     - met: the netlist test passes; pulses of 10 to 18 ns leave the outputs and ready alone
+       at every corner
    * - DR18
      - One current-starved inverter into a capacitor as filter and stretcher gives an off time
        of (T - 20 ns)(1 + Idn/Iup), 30 to 75 ns for pulses of 22 to 25 ns.
@@ -317,7 +324,7 @@ DR19 and DR21 belong to the nanoamp range, which is not built yet, and stay open
      - ``glitch`` at three corners (10 to 30 ns around the filter, 60 ns and 1 us); the
        crossing and mismatch records' sweep from 10 to 60 ns in 2 ns steps;
        ``benches/qualifier.sp``; fault ``qualifier_timer_capacitor``
-     - RESULT_DR18
+     - met: no failed restart and peaks as for DR15; the fault fails peak_glitch
    * - DR19
      - The nanoamp range needs about 89 MOhm of res_xhigh_po and 150 um2 mirror units, so the
        area and the 25 nA goal cannot both hold.
@@ -336,7 +343,7 @@ DR19 and DR21 belong to the nanoamp range, which is not built yet, and stay open
        corners and four crossings, with 37 to 50 mV of hysteresis (``benches/uvlo.sp``).
      - ``brownout`` with depths from 1.5 to 1.35 V in 50 mV steps, and to 1 V and 0 V; the
        crossing record's sweep in 25 mV steps from 1.55 to 1.30 V
-     - RESULT_DR20
+     - met: no failed start after any sag; brownout peaks as for DR15
    * - DR21
      - ``coexist`` with an ideal supply and one cycle cannot fail.
      - degrades the isolation row
@@ -345,5 +352,7 @@ DR19 and DR21 belong to the nanoamp range, which is not built yet, and stay open
      - open: not built
 
 The qualifier adds almost nothing to the wake-up after a long off time, because its timer ran
-out during the off time and enq follows en within 5 to 8 ns. After a fast supply ramp it adds the
-lock-out's release and the timer, 0.5 to 1.6 us.
+out during the off time and enq follows en within 5 to 8 ns (``benches/qualifier.sp``). The
+wake-up on the extraction reads 2.10, 2.97 and 1.22 us at tt, ss_cold and ff_hot, against 2.08,
+2.98 and 1.29 us before the restart blocks. After a 1 us supply ramp the lock-out's release and
+the restart timer come first, and the first start settles within 4.0 us of the top at ss_cold.
