@@ -77,8 +77,8 @@ The datasheet (`doc/datasheet.rst`) gathers these figures with the pins, conditi
 timing, restarts, trim and layout.
 
 The figures below come from one `signoff run signoff/mikab.toml`, the one that `.ci/run` made
-in a clean clone of commit 9a861db with an empty HOME (`build/signoff/mikab/spec/values.csv`,
-40 minutes for the whole of `.ci/run`). That run also made the model's row, from the model
+in a clean clone of commit 782e8ea with an empty HOME (`build/signoff/mikab/spec/values.csv`,
+46 minutes for the whole of `.ci/run`, while a crossing record ran beside it at a lower priority). That run also made the model's row, from the model
 bench. Every bench there simulates **the extracted layout** of the reference (Magic's
 extraction of `mikab_bgr`, with the res_xhigh_po coefficient restored, one copy a corner),
 with the converter and the mirror bank as schematics. Mismatch figures are from 30 fixed-seed
@@ -86,37 +86,28 @@ samples at tt, on the extraction. The schematic record (`doc/records/schematic.r
 schematic`) belongs to the design before the restart blocks and was not run again for this
 design, so no schematic figures are given here.
 
-The run did not sign off. It ended in `SIGNOFF FAIL`, with 38 of its 40 spec items met:
-
-- **trimmed_error failed at tt.** The trim bench's point at -20 C and 1.62 V (code 17) never
-  started. All four outputs stayed below 0.1 nA for the 25 us after `en` rose, and the bench
-  reports 100% for the worst point. The other eight points at tt lie within 1.78% of 10 uA.
-  The design failures trace it to a false solution of the unpowered block during the supply
-  ramp (nbias at -0.98 V, vpg at 2.7 V). Both configurations now run with gmin at 1e-11 S,
-  which clears that point and adds about 1 nA to the off current, but no clean-clone run has
-  been made since, so the figures here are without it.
-- ready_brownout failed at every corner, as `signoff/pending` expects (open, see below).
-- The planted fault `qualifier_timer_capacitor` was not tested, because its patch no longer
-  applied to `cells/mikab_qualifier.spice` and the faults check reported an error. The patch
-  has since been brought up to the present cell and has not been run in a clean clone.
+The run ended in `SIGNOFF OPEN`: every row of the specification is met, every planted fault
+is caught, and the one row that fails is the project's own ready_brownout, which stands in
+`signoff/pending` (see below). `signoff run signoff/mikab_bgr.toml` in the same run is
+`SIGNOFF PASS`.
 
 | row (specification) | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | output deviation from 10 uA at code 18, untrimmed | 3% at tt, 20% | 1.14% | 13.4% | 16.7% | wake |
-| wake-up time, all four outputs within 1% | at most 5 us (2 us stretch) | 2.10 us | 2.97 us | 1.22 us | wake |
+| wake-up time, all four outputs within 1% | at most 5 us (2 us stretch) | 2.11 us | 2.97 us | 1.22 us | wake |
 | failed starts, 1 us supply ramps (3 starts) | 0 | 0 | 0 | 0 | ramp_fast |
 | failed starts, 1 ms supply ramps (2 starts) | 0 | 0 | 0 | 0 | ramp_slow |
 | failed starts, enable toggling (10 judged starts) | 0 | 0 | 0 | 0 | toggle |
 | failed starts in 30 mismatch samples, ramps and toggling | 0 | 0 and 0 | | | ramp_fast, toggle |
-| trimmed error, -20 to 85 C and 1.62 to 1.98 V | at most 5% (3% stretch) | **100% (failed)** | 1.88% | 2.50% | trim |
+| trimmed error, -20 to 85 C and 1.62 to 1.98 V | at most 5% (3% stretch) | 1.77% | 1.88% | 2.50% | trim |
 | trim range beyond the untrimmed error at 27 C | at least 10% | 25.2% | 18.0% | 12.2% | trim |
 | untrimmed spread, sigma over mean (30 samples) | at most 0.05 | 0.027 to 0.030 | | | wake |
-| change over supply and output voltage | at most 1% | 0.073% | 0.278% | 0.106% | compliance |
+| change over supply and output voltage | at most 1% | 0.074% | 0.278% | 0.107% | compliance |
 | OTA input-range margin, smaller of the two OTAs | at least 0 mV | 259 mV | 303 mV | 189 mV | ota_cm |
 | core loop phase margin | at least 50 deg | 74.5 deg | 76.6 deg | 73.8 deg | core_loop |
 | converter loop phase margin | at least 50 deg | 93.1 deg | 93.1 deg | 94.6 deg | vi_loop |
 | supply current, outputs excluded | at most 40 uA at tt | 33.1 uA | | | wake |
-| off-state current | at most 100 nA | 0.31 nA | 0.16 nA | 1.95 nA | wake |
+| off-state current | at most 100 nA | 1.52 nA | 1.23 nA | 3.33 nA | wake |
 | output current noise, 1 Hz to 100 kHz | 10 nA stretch | 2.87 nA | | | noise |
 | model against transistors, trimmed current over -20 to 85 C | at most 1% | 0.029% | | | model |
 
@@ -127,15 +118,15 @@ judged start at which `ready` is not up within 5 us of `en`.
 
 | row (project) | bound | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| peak after en rises | 150% | 100.2% | 100.1% | 116.7% | wake |
-| peak of any start of the toggle bench | 150% | 107.6% | 103.1% | 115.1% | toggle |
+| peak after en rises | 150% | 100.2% | 100.1% | 116.6% | wake |
+| peak of any start of the toggle bench | 150% | 107.3% | 103.6% | 116.1% | toggle |
 | peak after a 1 us supply ramp | 150% | 100.2% | 100.1% | 120.6% | ramp_fast |
-| peak over the en glitches | 150% | 110.4% | 103.6% | 110.1% | glitch |
-| peak over the en glitches, 30 samples | 150% | 107.3 to 124.8% | | | glitch |
+| peak over the en glitches | 150% | 110.2% | 103.6% | 110.1% | glitch |
+| peak over the en glitches, 30 samples | 150% | 107.3 to 125.0% | | | glitch |
 | segments not back within 1% after a glitch | 0 | 0 | 0 | 0 | glitch |
 | peak over the supply sags | 150% | 103.2% | 101.6% | 113.5% | brownout |
 | failed starts after a supply sag | 0 | 0 | 0 | 0 | brownout |
-| en rising to ready rising | at most 5 us | 2.82 us | 4.14 us | 1.99 us | wake |
+| en rising to ready rising | at most 5 us | 2.82 us | 4.13 us | 1.99 us | wake |
 | ready faults in the wake-up | 0 | 0 | 0 | 0 | wake |
 | ready faults over enable toggling | 0 | 0 | 0 | 0 | toggle |
 | ready faults over the en glitches | 0 | 0 | 0 | 0 | glitch |
@@ -242,8 +233,9 @@ transient gives the core's delay and time constant. The converter block runs wit
 nbias arriving in 0.2 us, so its run holds the converter loop's own settling, and that is
 counted from the core's delay. The bench prints the model's figure (wake_us), the whole
 circuit's at the same corner (wake_circuit_us) and the gap. At tt the model gives 2.09 us
-against 2.10 us on the transistors, a gap of -0.84%, from 1.84 us for the core alone and
+against 2.11 us on the transistors, a gap of -0.80%, from 1.86 us for the core alone and
 1.23 us for the converter alone. The goal was agreement within 15%, and it is reported only.
+CI runs the model bench at tt alone; it was not run at ss_cold and ff_hot for this design.
 The model's noise is 2.79 nA against the noise bench's 2.87 nA, because the converter block
 runs on a quiet nbias. Both are model figures and gate nothing.
 
