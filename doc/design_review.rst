@@ -355,4 +355,4 @@ The qualifier adds almost nothing to the wake-up after a long off time, because 
 out during the off time and enq follows en within 5 to 8 ns (``benches/qualifier.sp``). The
 wake-up on the extraction reads 2.10, 2.97 and 1.22 us at tt, ss_cold and ff_hot, against 2.08,
 2.98 and 1.29 us before the restart blocks. After a 1 us supply ramp the lock-out's release and
-the restart timer come first, and the first start settles within 4.0 us of the top at ss_cold.
+the restart timer come first, and the first start settles within 4.12 us of the top at ss_cold.
