@@ -52,36 +52,33 @@ printed there too, but the crossings are not held to them.
 Crossings
 ---------
 
-At every crossing the block starts with no failure in ramp_fast and toggle, wakes in at most
-2.7 us, keeps its OTAs inside their input range (52.8 mV of margin at ss_hot is the least) and
-its compliance within 1%. The core loop has the least margin at ff_cold, 53.6 degrees against
-the 50 that the specification asks, and the converter loop keeps 82 degrees or more. The
-toggle peak stays within 123% (ss_hot). The locked row for the function at typical is printed
-as missed at every crossing but sf and fs, as it must be, because the untrimmed current moves
-by 12 to 19% there. One row of the project's own is missed at two crossings: after a supply
-dip an output peaks at 282% of its value at sf and at 155% at ss_passives_low, against the 150%
-that the project holds. It is listed in the open items with the mismatch samples that also
-miss it (see the design failures, supply-dip spike). With the ramp bench's ``trtol=0.05`` the
-sf figure is settled against the time step: a 5 ns maximum step gives 280.5% against 281.1% at
-20 ns. An earlier record, made with the default ``trtol``, read 290% at sf and 144% at
-ss_passives_low.
+The record below was made by ``make crossings`` on the design of commit 782e8ea (the restart
+blocks in place), with the finer restart sweeps of the records: en low pulses from 10 to 60 ns
+in 2 ns steps (glitch_sweep) and supply sags in 25 mV steps from 1.55 to 1.30 V and to 1 V and
+0 V (brownout_sweep). At every crossing the block starts with no failure in ramp_fast, toggle,
+the glitch sweep and the brownout sweep, and the loops, the OTAs' input range and the
+compliance hold their rows. The core loop has the least margin at ff_cold, 51.6 degrees against
+the 50 that the specification asks. The locked row for the function at typical is printed as
+missed at every crossing but sf and fs, as it must be, because the untrimmed current moves by 12
+to 19% there.
+
+The supply-dip spike of the earlier design is gone: after a 1 us supply ramp the outputs peak
+at 100.3% at sf and 100.2% at ss_passives_low, against 282% and 155% before the lock-out. One
+miss of the project's own rows is new at sf: the toggle bench peaks at 169.3% and the glitch
+sweep at 177.9%, against the 150% that the project holds; it is listed in the open items and
+has not been analysed yet. As at the locked corners, the brownout sweep counts ready faults at
+every crossing (the open item of supply edges against ready).
 
 .. include:: records/crossings.rst
 
 Mismatch, 100 samples
 ---------------------
 
-``make mismatch`` runs ``signoff sim --samples 100``, fixed seeds, on the extracted reference:
-toggle and ramp_fast at tt, and wake at ss_cold and ff_hot, which ``--samples`` serves as it
-serves tt. No sample of any of the four runs fails a start: none of the 100 ramp_fast and 100
-toggle samples at tt fails. The wake-up spreads from 2.84 to 3.80 us at ss_cold and from 1.04
-to 1.56 us at ff_hot, inside the 5 us row, and the untrimmed spread (sigma over mean) is 0.027
-to 0.038 at ss_cold and 0.022 to 0.030 at ff_hot against the row's 0.05. The peak after a
-supply dip at tt reaches 114 to 154% over the samples, and 3 of the 100 samples exceed the
-project's own 150%; that case is open in ``signoff/pending`` with the sf crossing (see the
-design failures, supply-dip spike). The toggle peak stays within 118% and the wake peak within
-102% at ss_cold and 132% at ff_hot. The rows printed with each run judge its nominal deck;
-the function row at typical is printed at ss_cold and ff_hot too and reads missed there, as it
-must, because the untrimmed current is 13 to 17% off at those corners.
+The record below is from the design before the restart blocks (commit 8b95873) and was not
+made again for this design; it stays open in ``signoff/pending``. ``make mismatch`` now runs
+the restart sweeps at tt (20 samples) and the wake-up at ss_cold and ff_hot (50 samples). For
+this design the 30 fixed-seed samples at tt of ``signoff run`` stand in: no failed start in
+ramp_fast or toggle, ramp_fast peaks of at most 107.2%, glitch peaks of 107.3 to 125.0%, no ready
+fault in wake, toggle or glitch, and a supply current of 29.3 to 36.9 uA (README).
 
 .. include:: records/mismatch.rst
