@@ -56,8 +56,10 @@ The record below was made by ``make crossings`` on the design of commit 782e8ea 
 blocks in place), with the finer restart sweeps of the records: en low pulses from 10 to 60 ns
 in 2 ns steps (glitch_sweep) and supply sags in 25 mV steps from 1.55 to 1.30 V and to 1 V and
 0 V (brownout_sweep). At every crossing the block starts with no failure in ramp_fast, toggle,
-the glitch sweep and the brownout sweep, and the loops, the OTAs' input range and the
-compliance hold their rows. The core loop has the least margin at ff_cold, 51.6 degrees against
+the glitch sweep and the brownout sweep, and the loops and the compliance hold their rows. The
+OTAs' input range holds at five crossings; at fs the ota_cm bench stopped because its settling
+transient did not bring the circuit to its on state, so that crossing has no input-range figure.
+The same crossing's wake, ramp and toggle benches start normally. It is listed in the open items. The core loop has the least margin at ff_cold, 51.6 degrees against
 the 50 that the specification asks. The locked row for the function at typical is printed as
 missed at every crossing but sf and fs, as it must be, because the untrimmed current moves by 12
 to 19% there.
