@@ -811,11 +811,10 @@ not repeated here. The finer restart sweeps (``glitch_sweep``, en pulses from 10
 2 ns steps, and ``brownout_sweep``, sags in 25 mV steps through the lock-out's trips) are part
 of those records and have not been run into them yet.
 
-In those earlier records an output peaked at up to 282% of its settled value after a 1 us
-supply ramp from 0 V (at the sf crossing), above the project's bound of 150%. That case stays
-open in ``signoff/pending`` (``supply_dip_peak``). On the present design the lock-out holds the
-block off through the ramp, and the clean-clone run reads 100.2, 100.1 and 120.6% at the three
-corners, so the case may be dropped once the records are made again.
+The crossing record was made again on commit 782e8ea with the finer restart sweeps
+(``doc/crossings.rst``). The supply-dip peak of the earlier design reads 100.3% at sf and
+100.2% at ss_passives_low there. At sf the toggle and glitch peaks reach 169.3% and 177.9%,
+above the project's bound of 150%, which is open in ``signoff/pending``.
 
 Layout
 ------

@@ -156,17 +156,18 @@ the res_xhigh_po bodies, which ngspice leaves out, added by a noise twin across 
   brownout bench counts against the 5 us deadline and ramp_fast reports as well. The design
   failures (`doc/failures.rst`) give the cause of the out-of-band spans and five attempts. The
   late rise at ss_cold is not covered there.
-- `supply_dip_peak`. In the crossing and mismatch records an output peaked at up to 282%
-  after a 1 us supply ramp from 0 V, against the bound of 150%. Those records were made on the
-  design before the restart blocks and have not been run again. In this run the same peak is
-  100.2, 100.1 and 120.6% at the three corners, and the item may be dropped once the records
-  are made again.
+- `sf_restart_peak`. The crossing record, made again on this design, reads toggle and glitch
+  peaks of 169.3% and 177.9% at the sf crossing, against the project's 150%. It was found at the
+  end of this cut and is not analysed yet. The supply-dip case that stood in the list before
+  reads 100.3% at sf and 100.2% at ss_passives_low now, and left the list.
+- `ota_cm_fs`. In the same record the input-range bench at fs did not bring the circuit up.
+- `mismatch_record`. The long mismatch record was not made again for this design.
 - `mikab_nano`. The nanoamp range for the sleep timer is not built.
 
 Beyond the three locked corners, `doc/crossings.rst` holds the crossings of process, supply
-and temperature and the 100-sample mismatch record. Both, and the model record below, were
-made on the design before the restart blocks, the wider trim ladder and the half-current
-cascode biases, and were not run again for this design.
+and temperature, made again on commit 782e8ea with the finer restart sweeps, and the 100-sample
+mismatch record, which, like the model record below, is from the design before the restart
+blocks and was not run again.
 
 ### Layout
 
