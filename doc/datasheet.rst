@@ -809,7 +809,7 @@ CI. Both records were made on the design before the restart blocks, the wider tr
 the half-current cascode biases, and were not run again for this design, so their figures are
 not repeated here. The finer restart sweeps (``glitch_sweep``, en pulses from 10 to 60 ns in
 2 ns steps, and ``brownout_sweep``, sags in 25 mV steps through the lock-out's trips) are part
-of those records and have not been run into them yet.
+of the crossing record, which was made again on this design; the mismatch record was not.
 
 The crossing record was made again on commit 782e8ea with the finer restart sweeps
 (``doc/crossings.rst``). The supply-dip peak of the earlier design reads 100.3% at sf and
