@@ -805,9 +805,9 @@ The locked corners do not reach every combination of the specification's ranges.
 crossing record (``make crossings``, ``doc/crossings.rst``) runs the shortest testbench of each
 block at ss_hot, ff_cold, ss_passives_low, ff_passives_high, sf and fs on the same extracted
 reference, and the mismatch record (``make mismatch``) runs fixed-seed samples beyond the 30 of
-CI. Both records were made on the design before the restart blocks, the wider trim ladder and
-the half-current cascode biases, and were not run again for this design, so their figures are
-not repeated here. The finer restart sweeps (``glitch_sweep``, en pulses from 10 to 60 ns in
+CI. The crossing record was made again on commit 782e8ea; the mismatch record is from the
+design before the restart blocks and was not run again, so its figures are not repeated here.
+The finer restart sweeps (``glitch_sweep``, en pulses from 10 to 60 ns in
 2 ns steps, and ``brownout_sweep``, sags in 25 mV steps through the lock-out's trips) are part
 of the crossing record, which was made again on this design; the mismatch record was not.
 
