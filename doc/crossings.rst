@@ -42,7 +42,7 @@ own ``corner_temp``, so the resistors are restored for the temperature that is s
      - 27 C
      - typical
 
-The whole circuit is judged by wake, toggle and ramp_fast, the loops by core_loop and vi_loop,
+The whole circuit is judged by wake, toggle, ramp_fast and the two restart sweeps, the loops by core_loop and vi_loop,
 the OTAs by ota_cm and the mirror by compliance. The tables are written by ``make crossings``
 and ``make mismatch`` (``mikab/records.py``) with the command of each run, and every failure
 is kept in them. Each row line gives the verdict of a locked row at that crossing. Rows that
