@@ -78,8 +78,10 @@ def simulate(ctx, title, deck_body, probes, temp, vdd, tag, header=None, extra=(
     if saves:
         control.append("save all " + " ".join(saves))
     # waveforms are written before the measures, whose results would shadow nets of the same name
-    # uic: from the zero state of the unpowered block, as in every bench that ramps the supply
-    control += [f"tran 10n {SETTLE:g} 0 50n uic", *PRINT_TEMPERATURE, *extra]
+    # uic: from the zero state of the unpowered block, as in every bench that ramps the supply.
+    # At a 50 ns step ceiling the reference alone wandered into a false state during the ramp at
+    # ss_cold (vbg at -6 V, then "Timestep too small"); 20 ns is the whole-circuit benches' ceiling.
+    control += [f"tran 10n {SETTLE:g} 0 20n uic", *PRINT_TEMPERATURE, *extra]
     control += [f"meas tran {name} find {probe} at={AT:g}" for name, probe in probes.items()]
     control.append(".endc")
     deck = "\n".join([title, set_conditions(header or ctx.header, temp, vdd), netlist, deck_body, *control, ".end"])
