@@ -393,6 +393,14 @@ trimmed error read 100%. Every simulation now also runs with gmin at 1e-11 S ins
 1e-12 S (``[spice]`` in both configurations). That trim point and sample 20 then run normally;
 the extra conductance adds about 1 nA to the off-state current.
 
+A third case came with the qualifier's timer running through the lock-out. The model's block
+run of the reference alone at ss_cold, at a 50 ns step ceiling, left vbg at -6 V and pg above
+vdda during the supply ramp, with en still low, and stopped on "Timestep too small" at 1.96 us.
+At 20 ns, the ceiling of every whole-circuit bench, the same deck stays in its off state, so the
+block runs of the model and trim benches now use 20 ns. The ceiling cannot go up to save CI time
+either: with 50 ns one toggle run at tt read a peak of 2e7 % and a failed start, and with 100 ns
+the turn-off peaks rose from 107 to 116% (toggle) and from 110 to 120% (glitch).
+
 Schematic and drawing of the core's current sources
 ---------------------------------------------------
 
@@ -407,6 +415,24 @@ extraction, and the ready flag's small copy of I0, which does not share that bin
 sized against the extraction. It went from W=8 to 5.4 um in two steps: the second because a
 restart after a glitch adds the qualifier's timer (0.5 us at ss_cold) ahead of the ready delay,
 and ready came 4.97 to 5.0 us after en there. The figures are in the README.
+
+Qualifier latch held half set at fs
+-----------------------------------
+
+*Seen.* In the crossing record the input-range bench at fs never brought the drawn reference up.
+With en tied to the supply, enq stayed at 4 mV for the whole 40 us settling run, while the
+latch node enl and keep both sat at 0.80 V and the timer at 0 V.
+
+*Cause.* The timer was charged and reset by enl itself. As the timer ran out, keep fell and enl
+began to rise, and the half-risen enl already cut the timer's charge and started its reset. The
+set input was withdrawn before the latch had switched and left it at its balance point. A
+physical latch would leave that point on noise within nanoseconds, but gear integration at a
+20 ns step holds it there, and the start depended on it.
+
+*Fix.* The timer's three switches take enq, after the buffer's two stages, so the timer keeps
+pushing until the latch has switched. The same deck with only those three gates changed in the
+drawn netlist brings the circuit up (vbg 0.706 V). The fault came from the design, so it is
+mended there and not in the simulator settings.
 
 A glitch at the filter's edge that moved the outputs
 ----------------------------------------------------
