@@ -52,13 +52,10 @@ xcasn1d isnk1 vnc dn1d vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd
 * vpc bias
 * Both cascode biases run at half a unit's current, which saves 2.5 uA of supply; each replica
 * keeps the cascodes' current density, so the unit VDS is unchanged.
-* The device in triode under a cascode replica sets the units' VSD
-* (0.15 V at ss_cold, 0.30 V at ff_hot), whatever the current spread.
-* Keep its gate small. After a short off time OTA2 slews vpg down at once, and its loop stays
-* open until vpc has come down far enough for MPV's cascode to conduct. With 36 um2 of gate here
-* vpc arrived late at sf, vpg ran 30 mV past its level and the outputs restarted at 142%.
+* The long device in triode under a cascode replica sets the units' VSD
+* (0.15 V at ss_cold, 0.27 V at ff_hot), whatever the current spread.
 xvpcb vpc vpc pvpc vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half a cascode at half the current, the same density
-xvpca pvpc vpc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triode, W/L of 2/3 sets 0.21 V of unit VSD at tt, 6 um2 of gate so vpc keeps ahead of vpg
+xvpca pvpc vpc vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ triode, L sets 0.2 V of unit VSD at tt
 xvpcs vpc nbias vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 1.25 uA from nbias, 2 um per uA
 
 * vnc bias
@@ -71,7 +68,7 @@ xvnca nvnc vnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.
 * edge coupled through the units into the outputs while the cascodes still conducted. Both
 * cascode clamps are slow on purpose: with the qualifier's sharp enq and enb edges, a vpc or
 * vnc moving in 1 ns pushed 1.2 to 1.6 times I0 through the cascodes' gate capacitance.
-xclampp vpc en vdda vdda sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ vpc at vdda about 5 ns after enq falls, W matched to the load on vpc
+xclampp vpc en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vpc at vdda about 5 ns after enq falls
 xclampn vnc enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, vnc falls over tens of ns
 
 * wire estimates

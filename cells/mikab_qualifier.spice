@@ -51,18 +51,15 @@ xqbp enq enlb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 xqbn enq enlb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pulls enq down ahead of enb
 
 * restart timer
-* The timer runs while the lock-out holds the block off, because the clamps work there as they
-* do with en low. A supply that comes back after the timer has run then starts the block at once.
-* The timer is switched by enq, not by the latch node. Switched by enl, a slow timer edge at fs
-* found a stable point with enl and keep both near 0.8 V: the half-risen enl had already cut
-* the timer's charge and begun its reset. Through the buffer's gain the timer only resets once
-* the latch has switched. We pull t2 down with the timer, so the long device rests with no channel. A node left
+* We pull t2 down with the timer, so the long device rests with no channel. A node left
 * floating beside it decays for tens of us and draws about 1 nA from the well, and a
 * channel resting at vdda dumps enough charge into the timer at the start to halve the time.
-xtp2 t2 enq vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
+xtp1 t1 uvb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
+xtp2 t2 enl t1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
 xtp3 timer vssa t2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starved, about 0.9 uA at ff_hot, L=18 because the ss card gives pclm < 0 at L=20
-xtn2 timer enq vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset
-xtn3 t2 enq vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the long device
+xtn1 timer uvb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset
+xtn2 timer enl vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset
+xtn3 t2 enl vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the long device
 xtcap vssa timer vssa vssa sky130_fd_pr__nfet_01v8 w=7.4 l=7.4 ad=2.15 as=2.15 pd=15.38 ps=15.38 $ timer capacitor, at least 0.3 us at ff_hot and about 0.5 us at ss_cold
 
 * complement
