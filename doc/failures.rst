@@ -365,10 +365,20 @@ worst output deviation against 1.27% before:
 - a supply-slope detector that would hold ready low: at the sub-microamp bias it could
   have, a capacitively coupled detector needs 40 to 50 mV of supply change to decide, and the
   outputs leave their band after about 20 mV.
+- a supply-edge detector inside the ready flag, not merged. A falling edge is coupled by 1 pF onto
+  a node held one VGS below nbias, a rising one by 1.5 pF onto a diode fed from a copy of I0, and
+  either holds ready low until the node has tracked back, about 0.3 to 0.4 us after the edge. On
+  the schematic of the reference it meets the row at tt, ss_cold and ff_hot (brownout 0, 0 and 0,
+  ramp_fast 0 at tt), costs 0.9 uA at tt and 1.7 uA at ff_hot, and delays ready by 0.6 us at tt.
+  Its two coupling capacitors are pfets in accumulation, each in a well of its own on its
+  detector node. Drawn instead as inversion capacitors in vdda's well, the brownout bench read
+  2 faults at ss_cold, and as nfets 5, 2 and 1 at tt, ss_cold and ff_hot. The restart layout
+  draws every pfet in rows under one vdda well.
 
-*Fix.* None yet. Meeting the row needs a converter loop with several times its bandwidth or a
-fast supply monitor, both beyond this cut. The row ``ready_brownout`` stays in
-``signoff/pending`` with its figures.
+*Fix.* Not merged in this cut. The detector needs its two capacitors drawn in wells of their
+own, or as MIM capacitors, and then a run on the extraction and the 20 mismatch samples of the
+brownout sweep, because its thresholds leave little margin at ss_cold. The row
+``ready_brownout`` stays in ``signoff/pending`` with its figures.
 
 A mismatch sample that never started
 ------------------------------------
@@ -393,7 +403,8 @@ trimmed error read 100%. Every simulation now also runs with gmin at 1e-11 S ins
 1e-12 S (``[spice]`` in both configurations). That trim point and sample 20 then run normally;
 the extra conductance adds about 1 nA to the off-state current.
 
-A third case came with the qualifier's timer running through the lock-out. The model's block
+A third case came with a qualifier change that was later taken out (the timer running through
+the lock-out). The model's block
 run of the reference alone at ss_cold, at a 50 ns step ceiling, left vbg at -6 V and pg above
 vdda during the supply ramp, with en still low, and stopped on "Timestep too small" at 1.96 us.
 At 20 ns, the ceiling of every whole-circuit bench, the same deck stays in its off state, so the
@@ -416,6 +427,25 @@ sized against the extraction. It went from W=8 to 5.4 um in two steps: the secon
 restart after a glitch adds the qualifier's timer (0.5 us at ss_cold) ahead of the ready delay,
 and ready came 4.97 to 5.0 us after en there. The figures are in the README.
 
+Ready late after the supply came back at ss_cold
+------------------------------------------------
+
+*Seen.* In the brownout bench at ss_cold on the extraction, ready rose 5.27 us after the supply
+came back above 99% of vdd at power-up and 5.31 us after the sag to 0 V, over its 5 us bound.
+
+*Cause.* The qualifier's restart timer was held reset while the lock-out held the block off, so
+every return of the supply put the timer's 0.5 us at ss_cold ahead of the start and of the
+ready delay.
+
+*Tried.* The timer running while the lock-out holds the block off, as it does while en is
+low, since the clamps work there too. A short trip still gives the full timer, because the timer
+only counts from the trip. On the schematic of the reference the outputs then settled 3.44 us
+after the supply's return at power-up and 2.97 us after the sag to 0 V at ss_cold (4.12 and
+3.49 us before), and ready was up within 5 us of both.
+
+*Fix.* Not in the landed design: it was taken out with the other qualifier and mirror changes
+after the slow start below.
+
 Qualifier latch held half set at fs
 -----------------------------------
 
@@ -429,10 +459,33 @@ set input was withdrawn before the latch had switched and left it at its balance
 physical latch would leave that point on noise within nanoseconds, but gear integration at a
 20 ns step holds it there, and the start depended on it.
 
-*Fix.* The timer's three switches take enq, after the buffer's two stages, so the timer keeps
+*Tried.* The timer's three switches on enq, after the buffer's two stages, so the timer keeps
 pushing until the latch has switched. The same deck with only those three gates changed in the
-drawn netlist brings the circuit up (vbg 0.706 V). The fault came from the design, so it is
-mended there and not in the simulator settings.
+drawn netlist brought the circuit up (vbg 0.706 V).
+
+*Fix.* Not in the landed design, for the reason below. The fault is the design's, and the
+simulator settings are left alone.
+
+A slow start in one mismatch sample
+----------------------------------
+
+*Seen.* Three changes were made together: the restart timer running through the lock-out and
+switched by enq (both above), and a smaller vpc triode device in the mirror with a narrower
+vpc clamp, which brought the sf crossing's toggle peak from 169 to 125% on the extraction. The
+single runs at the locked corners and the crossing record showed no failed start and no peak
+over 150% on that design, but its clean-clone CI run (commit 614c979) failed. In toggle mismatch sample 28 at tt, the start after a 0.2 us off time
+settled in 5.8 us and the next one never settled: pg stayed near 0.8 V instead of 0.63 V and
+nbias crept from 0.29 to 0.66 V over 5 us. The same run stopped ramp_slow at ss_cold on
+"Timestep too small" near the lock-out's trip, and the vi_loop bench's settling run at ss_cold
+left the outputs off.
+
+*Cause.* Not found yet. The start-up released the core at a low-current state from which the
+loop creeps up. Sample 28 on three builds with one change left out each (the old qualifier,
+the qualifier without the enq switch, the old mirror) started normally, so the changes moved
+the trajectory rather than adding a fault of their own.
+
+*Fix.* None yet. The three changes were taken back out, so the landed design is the one whose
+CI run passed every mismatch sample, and the slow state is an open item.
 
 A glitch at the filter's edge that moved the outputs
 ----------------------------------------------------
