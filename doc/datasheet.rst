@@ -190,12 +190,13 @@ That run did not sign off (``SIGNOFF FAIL``). The trimmed error failed at tt, be
 point did not start (see the notes below), the ``ready`` row of the brownout testbench failed
 at every corner, which is an open item, and the planted fault in the qualifier's timer could
 not be applied, so it was not tested. The fault's patch and the simulator's gmin were mended
-after that run. The next clean-clone run, of commit 782e8ea, ended ``SIGNOFF OPEN`` with only
-the open brownout ``ready`` row failing and every fault caught, and the README gives its rows.
-Against the table below it reads a trimmed error of 1.77% at tt, an off-state current of 1.52,
-1.23 and 3.33 nA at tt, ss_cold and ff_hot (the larger gmin adds about 1.2 nA), a wake-up of
-2.11 us at tt, and toggle peaks of 107.3, 103.6 and 116.1%. Its other rows differ from the
-table in the fourth digit at most. The datasheet was not rewritten from that run.
+after that run. Two later clean-clone runs of the same circuit, of commits 782e8ea and 855c646,
+ended ``SIGNOFF OPEN`` with only the open brownout ``ready`` row failing and every fault
+caught, and gave the same figure in every row. The README gives their rows. Against the table
+below they read a trimmed error of 1.77% at tt, an off-state current of 1.52, 1.23 and 3.33 nA
+at tt, ss_cold and ff_hot (the larger gmin adds about 1.2 nA), a wake-up of 2.11 us at tt, and
+toggle peaks of 107.3, 103.6 and 116.1%. Their other rows differ from the table in the fourth
+digit at most. The datasheet was not rewritten from those runs.
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot
 (ff, 1.98 V, 85 C, res and cap low). The typ column is tt, and min and max are the smallest and

@@ -77,9 +77,11 @@ The datasheet (`doc/datasheet.rst`) gathers these figures with the pins, conditi
 timing, restarts, trim and layout.
 
 The figures below come from one `signoff run signoff/mikab.toml`, the one that `.ci/run` made
-in a clean clone of commit 782e8ea with an empty HOME (`build/signoff/mikab/spec/values.csv`,
-46 minutes for the whole of `.ci/run`, while a crossing record ran beside it at a lower priority). That run also made the model's row, from the model
-bench. Every bench there simulates **the extracted layout** of the reference (Magic's
+in a clean clone of commit 855c646 with an empty HOME (`build/signoff/mikab/spec/values.csv`,
+45 minutes for the whole of `.ci/run`, while a mismatch record ran beside it at the lowest
+priority). Its circuit is the one of commit 782e8ea, whose clean-clone run gave the same figure
+in every row to the printed digit; only the model and trim benches' block runs changed since.
+That run also made the model's row, from the model bench. Every bench there simulates **the extracted layout** of the reference (Magic's
 extraction of `mikab_bgr`, with the res_xhigh_po coefficient restored, one copy a corner),
 with the converter and the mirror bank as schematics. Mismatch figures are from 30 fixed-seed
 samples at tt, on the extraction. The schematic record (`doc/records/schematic.rst`, `make
@@ -149,19 +151,24 @@ the res_xhigh_po bodies, which ngspice leaves out, added by a noise twin across 
 `signoff/pending` lists what is not met or not built:
 
 - `ready_brownout`. A supply edge of 1 us moves the outputs by 1.4 to 2.8% within 0.1 us,
-  before the lock-out trips or any supply detector at sub-microamp bias could decide, so
-  `ready` is high while they are out of band. The run counts 13, 12 and 17 such faults. At
-  ss_cold two of the 12 are late rises instead. After a 1 us supply ramp with `en` tied high,
-  `ready` rises 5.2 to 5.3 us after the top of the ramp there (3.4 to 3.5 us at tt), which the
-  brownout bench counts against the 5 us deadline and ramp_fast reports as well. The design
-  failures (`doc/failures.rst`) give the cause of the out-of-band spans and five attempts. The
-  late rise at ss_cold is not covered there.
-- `sf_restart_peak`. The crossing record, made again on this design, reads toggle and glitch
-  peaks of 169.3% and 177.9% at the sf crossing, against the project's 150%. It was found at the
-  end of this cut and is not analysed yet. The supply-dip case that stood in the list before
-  reads 100.3% at sf and 100.2% at ss_passives_low now, and left the list.
-- `ota_cm_fs`. In the same record the input-range bench at fs did not bring the circuit up.
+  before the lock-out trips, so `ready` is high while they are out of band. The run counts 13,
+  12 and 17 such faults. At ss_cold two of the 12 are late rises: after a 1 us supply ramp with
+  `en` tied high, `ready` rises 5.2 to 5.3 us after the top of the ramp, because the restart
+  timer only starts at the lock-out's release. The design failures (`doc/failures.rst`) give
+  six attempts. The last, a supply-edge detector inside the ready flag, meets the row on the
+  schematic at all three corners for 0.9 uA at tt, but its two coupling capacitors are pfets in
+  wells of their own, which the restart layout cannot draw yet, so it is not in this design.
+- `sf_restart_peak` and `ota_cm_fs`. The crossing record reads toggle and glitch peaks of 169.3%
+  and 177.9% at sf, and the input-range bench at fs never brings the circuit up. Both causes
+  were found (OTA2 slewing vpg before vpc comes down, and the qualifier's latch left half set
+  by its own timer) and fixed, but the fixes were taken back out, see the next item.
+- `startup_slow_state`. With those fixes and the timer running through the lock-out, the
+  clean-clone CI run failed one toggle mismatch sample: the start-up released the core at a
+  low-current state, from which it crept up for 5 us. Each fix alone passes that sample. The
+  slow state is not analysed yet.
 - `mismatch_record`. The long mismatch record was not made again for this design.
+- `ci_time`. `.ci/run` takes about 42 to 48 minutes on 8 cores, against an aim of 30. The
+  30-sample sets need the 20 ns step ceiling: at 50 ns one toggle run blew up numerically.
 - `mikab_nano`. The nanoamp range for the sleep timer is not built.
 
 Beyond the three locked corners, `doc/crossings.rst` holds the crossings of process, supply
@@ -179,8 +186,8 @@ faults, a narrower start-up reference mirror (`kick_reference_width`) fails the 
 (6.55 us at ss_cold), a pnp array with its middle vias left out (`pnp_middle_vias`) fails LVS,
 and a unit strip missing from the MSB segment of the trim ladder (`ladder_segment_count`)
 bends the trim step that the model takes from codes 0 and 31, so the model row fails (1.83% at
-tt). The restart timer's capacitor at a tenth of its area (`qualifier_timer_capacitor`) was
-not tested in this run, as said above.
+tt). The restart timer's capacitor at a tenth of its area (`qualifier_timer_capacitor`) lets
+the glitch bench's restarts peak at 212 to 466% over the three corners, so peak_glitch fails.
 
 ![Layout of mikab_bgr](doc/mikab_bgr.png)
 
@@ -196,9 +203,9 @@ up between the two halves.
 
 ![Trimmed output against temperature](doc/trim.png)
 
-The two plots above are drawn by `doc/plots.py` from the same clean-clone run, on the extracted
-reference. The outputs stay off until vpg comes down, the sourcing outputs passing 1 uA 0.48,
-0.74 and 1.55 us after `en` at ff_hot, tt and ss_cold, and settle within 1% well before 5 us.
+The two plots above are drawn by `doc/plots.py` from the clean-clone run of commit 9a861db, on
+the extracted reference of the same circuit, and were not drawn again. The outputs stay off
+until vpg comes down, the sourcing outputs passing 1 uA 0.48, 0.74 and 1.55 us after `en` at ff_hot, tt and ss_cold, and settle within 1% well before 5 us.
 At ff_hot the sourcing outputs spike to 117% of their settled value for about 12 ns on the way
 up. The trim codes found at 27 C are 17, 24 and 8 at tt, ss_cold and ff_hot. The failed point
 at tt (-20 C, 1.62 V) lies far below the trim plot's axis and is not shown.
@@ -233,10 +240,14 @@ The model's wake-up adds the converter loop's settling to the core's. The refere
 transient gives the core's delay and time constant. The converter block runs with vbg and
 nbias arriving in 0.2 us, so its run holds the converter loop's own settling, and that is
 counted from the core's delay. The bench prints the model's figure (wake_us), the whole
-circuit's at the same corner (wake_circuit_us) and the gap. At tt the model gives 2.09 us
-against 2.11 us on the transistors, a gap of -0.80%, from 1.86 us for the core alone and
-1.23 us for the converter alone. The goal was agreement within 15%, and it is reported only.
-CI runs the model bench at tt alone; it was not run at ss_cold and ff_hot for this design.
+circuit's at the same corner (wake_circuit_us) and the gap. The goal was agreement within 15%,
+and it is reported only. The model bench's block runs now use the 20 ns step ceiling of the
+whole-circuit benches, because at 50 ns the reference alone once left its off state for a false
+one at ss_cold (see the design failures). With that, `signoff sim signoff/mikab.toml model
+--corner ss_cold` and `--corner ff_hot` on this design give 3.04 us against 2.97 us (+2.4%) and
+1.40 us against 1.22 us (+14.5%), and the clean-clone run gives 1.98 us against 2.11 us at tt (-5.9%), from 1.45 us for the core
+alone and 1.25 us for the converter alone.
+
 The model's noise is 2.79 nA against the noise bench's 2.87 nA, because the converter block
 runs on a quiet nbias. Both are model figures and gate nothing.
 
