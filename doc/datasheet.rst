@@ -806,8 +806,9 @@ The locked corners do not reach every combination of the specification's ranges.
 crossing record (``make crossings``, ``doc/crossings.rst``) runs the shortest testbench of each
 block at ss_hot, ff_cold, ss_passives_low, ff_passives_high, sf and fs on the same extracted
 reference, and the mismatch record (``make mismatch``) runs fixed-seed samples beyond the 30 of
-CI. The crossing record was made again on commit 782e8ea; the mismatch record is from the
-design before the restart blocks and was not run again, so its figures are not repeated here.
+CI. The crossing record was made again on commit 782e8ea. The mismatch record was made on the
+circuit of that commit, but its glitch sweep printed no figures, because 8 of its 20 samples
+timed out while CI ran beside it. The README gives its other figures.
 The finer restart sweeps (``glitch_sweep``, en pulses from 10 to 60 ns in
 2 ns steps, and ``brownout_sweep``, sags in 25 mV steps through the lock-out's trips) are part
 of the crossing record, which was made again on this design; the mismatch record was not.

@@ -172,9 +172,13 @@ the res_xhigh_po bodies, which ngspice leaves out, added by a noise twin across 
 - `mikab_nano`. The nanoamp range for the sleep timer is not built.
 
 Beyond the three locked corners, `doc/crossings.rst` holds the crossings of process, supply
-and temperature, made again on commit 782e8ea with the finer restart sweeps, and the 100-sample
-mismatch record, which, like the model record below, is from the design before the restart
-blocks and was not run again.
+and temperature, made again on commit 782e8ea with the finer restart sweeps. The mismatch
+record (`doc/records/mismatch.rst`) was made on this design: 50 samples of the wake-up at
+ss_cold and at ff_hot (wake-up 2.83 to 3.80 us and 1.08 to 1.52 us, ready 3.63 to 4.62 us and
+1.81 to 2.18 us, no ready fault) and 20 samples of the brownout sweep at tt (no failed start,
+peaks 103.2 to 107.4%, 30 to 36 ready faults of the open class). Its glitch sweep printed no
+figures, because 8 of its 20 samples ran at the lowest priority beside CI and timed out after
+30 minutes. The model record below is from the design before the restart blocks.
 
 ### Layout
 
