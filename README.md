@@ -166,7 +166,8 @@ the res_xhigh_po bodies, which ngspice leaves out, added by a noise twin across 
   clean-clone CI run failed one toggle mismatch sample: the start-up released the core at a
   low-current state, from which it crept up for 5 us. Each fix alone passes that sample. The
   slow state is not analysed yet.
-- `mismatch_record`. The long mismatch record was not made again for this design.
+- `mismatch_record`. The mismatch record's glitch sweep printed no figures: 8 of its 20
+  samples timed out beside CI. Its other parts were made on this design (see below).
 - `ci_time`. `.ci/run` takes about 42 to 48 minutes on 8 cores, against an aim of 30. The
   30-sample sets need the 20 ns step ceiling: at 50 ns one toggle run blew up numerically.
 - `mikab_nano`. The nanoamp range for the sleep timer is not built.
