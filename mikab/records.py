@@ -74,7 +74,8 @@ def bench_lines(output, bench, corner, mismatch=False):
         return None, f"no line {tag!r} in the output"
     # signoff cuts a long line after its first figures and says how many it left out
     text = re.sub(r"\s+and \d+ more$", "", found[0])
-    if "=" not in text or "exited with" in text or "Error" in text:
+    # a line of failed runs can hold an "=" of its own ("patience = 3"), so figures must lead it
+    if not re.match(r"\w+=", text) or "exited with" in text or "Error" in text:
         return None, text
     figures = {}
     for part in re.split(r",\s+(?=\w+=)", text):

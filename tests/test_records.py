@@ -124,3 +124,10 @@ def test_mismatch_record_keeps_a_failed_bench_and_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(records, "RECORDS", tmp_path)
     assert records.main(["mismatch"]) == 1
     assert "FAILED" in (tmp_path / "mismatch.rst").read_text()
+
+
+def test_timed_out_samples_are_an_error_not_figures():
+    output = ("glitch_sweep tt mismatch: 8 of 20 runs failed: ngspice had not finished after 30 minutes "
+              "(patience = 3 triples every time-out); see run.log\n")
+    figures, error = bench_lines(output, "glitch_sweep", "tt", mismatch=True)
+    assert figures is None and "8 of 20 runs failed" in error

@@ -164,8 +164,8 @@ the res_xhigh_po bodies, which ngspice leaves out, added by a noise twin across 
   by its own timer) and fixed, but the fixes were taken back out, see the next item.
 - `startup_slow_state`. With those fixes and the timer running through the lock-out, the
   clean-clone CI run failed one toggle mismatch sample: the start-up released the core at a
-  low-current state, from which it crept up for 5 us. Each fix alone passes that sample. The
-  slow state is not analysed yet.
+  low-current state, from which it crept up for 5 us. The sample passes with the old qualifier,
+  with the timer not switched by enq, or with the old mirror. The slow state is not analysed yet.
 - `mismatch_record`. The mismatch record's glitch sweep printed no figures: 8 of its 20
   samples timed out beside CI. Its other parts were made on this design (see below).
 - `ci_time`. `.ci/run` takes about 42 to 48 minutes on 8 cores, against an aim of 30. The
