@@ -17,10 +17,12 @@ segment a trim pin, which spans 0.75 to 1.36 of the nominal resistance in 31 equ
 about 1.97%. The nominal code is 18, and a higher code gives more current.
 
 The block rests on an enable-gated start-up, and every restart passes through the full off
-state. Raw ``en`` reaches only the enable qualifier, which filters low pulses shorter than
-about 20 ns and turns every longer one into at least 0.33 us of off state through a latch and a
-restart timer. It hands the qualified enable (``enq`` and its complement ``enb``) to every
-clamp. An under-voltage lock-out, whose trip follows a replica of the reference's headroom,
+state. Raw ``en`` reaches only the enable qualifier, which ignores low pulses shorter than its
+filter's width and turns every longer one into an off state through a latch and a restart
+timer. In its block testbench at tt, ss_cold and ff_hot the width is 16 to 20 ns and the off
+state at least 0.33 us; at -20 C and high supply the filter is narrower and the off state
+shorter (see Restarts). It hands the qualified enable (``enq`` and its complement ``enb``) to
+every clamp. An under-voltage lock-out, whose trip follows a replica of the reference's headroom,
 holds the block off while the supply is low and restarts it through the same timer. While the
 block is off every gate is parked at its rail and the cascodes hold the outputs off. When
 ``enq`` rises, a kick on ``pg`` and ``nbias`` pulls the core out of its zero-current state and
@@ -637,12 +639,14 @@ Every restart passes through the full off state, whether it comes from ``en`` or
 supply. The qualifier and the lock-out were sized in their block testbenches
 (``benches/qualifier.sp`` and ``benches/uvlo.sp``, run through
 ``crossings/mikab_crossings.toml`` outside the clean-clone run). There the filter sets the
-latch from 16, 18 and 20 ns at ff_hot, tt and ss_cold, the timer holds the off state for
-0.33 us at ff_hot, 0.39 us at tt and 0.50 us at ss_cold, and the lock-out's falling trip lies
-at 1.40 to 1.47 V and its rising trip at most 1.51 V over the three corners and four
-crossings, with 37 to 50 mV of hysteresis. The lock-out draws 0.29 to 0.86 uA when on and
-nothing with ``en`` low. The table gives what the whole circuit does in the glitch, brownout
-and ramp testbenches of the clean-clone run.
+latch from 16, 18 and 20 ns at ff_hot, tt and ss_cold, and the timer holds the off state for
+0.33 us at ff_hot, 0.39 us at tt and 0.50 us at ss_cold. These are the only corners of the
+qualifier's testbench on record. Its timer's L=18 pfet and its filter's starved pull-down run
+faster at -20 C and high supply, so there the filter is narrower and the off state shorter than
+at ff_hot. The lock-out's falling trip lies at 1.40 to 1.47 V and its rising trip at most
+1.51 V over the three corners and four crossings, with 37 to 50 mV of hysteresis. The
+lock-out draws 0.29 to 0.86 uA when on and nothing with ``en`` low. The table gives what the
+whole circuit does in the glitch, brownout and ramp testbenches of the clean-clone run.
 
 .. list-table::
    :header-rows: 1
@@ -655,7 +659,8 @@ and ramp testbenches of the clean-clone run.
      - nothing, the outputs stay within 1% and ``ready`` stays high
      - ignored up to 20 / 26 / 18 ns, peak at most 100.7%
    * - ``en`` low for longer
-     - off for at least the timer's 0.33 us, then a clean start from the full off state
+     - off for the timer's time (at least 0.33 us at the three corners, shorter at -20 C and
+       high supply), then a start from the full off state
      - restarts from 22 / 30 / 20 ns, peak 110.4 / 103.6 / 110.1%, every segment back within 1%
    * - ``en`` low again during a start
      - the start begins again, through the timer
@@ -816,7 +821,9 @@ of the crossing record, which was made again on this design; the mismatch record
 The crossing record was made again on commit 782e8ea with the finer restart sweeps
 (``doc/crossings.rst``). The supply-dip peak of the earlier design reads 100.3% at sf and
 100.2% at ss_passives_low there. At sf the toggle and glitch peaks reach 169.3% and 177.9%,
-above the project's bound of 150%, which is open in ``signoff/pending``.
+above the project's bound of 150% (open in ``signoff/pending``). At the slow corner (ss, res
+and cap high) at -20 C and 1.98 V, restarts after short off times fail the same bound, as at
+sf; the crossing record holds no point at -20 C and 1.98 V for ss or tt.
 
 Layout
 ------

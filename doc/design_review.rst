@@ -350,6 +350,13 @@ results of this table are from ``signoff run signoff/mikab.toml`` in the clean-c
      - vdda through a real source impedance, ten bursts.
      - ``coexist``, once the nanoamp range is built
      - open: not built
+   * - DR22
+     - At -20 C and 1.98 V the qualifier runs faster (narrower filter, shorter off state), and
+       restarts at ss peak over 150%.
+     - degrades the peak rows
+     - None in the circuit; the datasheet states it.
+     - no run
+     - open
 
 The qualifier adds almost nothing to the wake-up after a long off time, because its timer ran
 out during the off time and enq follows en within 5 to 8 ns (``benches/qualifier.sp``). The

@@ -4,8 +4,8 @@ Trim at 27 C
 Mikab leaves the wafer with its output current off by up to about 17% (the resistor
 corners move Rvi, and with it every output). Five static pins set a 5-bit code that
 shorts binary segments of Rvi's ladder, so a higher code gives less resistance and more
-current. The ladder spans 0.77 to 1.33 of the nominal resistance in 31 equal steps, and
-the nominal code is 18.
+current. The ladder spans 0.75 to 1.36 of the nominal resistance (Rvi at code 18) in 31
+equal steps of about 1.96% of it, and the nominal code is 18.
 
 Production procedure
 --------------------
@@ -26,15 +26,18 @@ The trim needs two measurements and no search, because the model knows the step.
    converter block gives directly. The current goes as 1/Rvi and Rvi falls linearly with
    the code, so the formula is exact for a linear ladder, and only the rounding is left.
 4. Set the code, wait 25 us and measure again to verify. The part passes when the
-   verified current is within half a step of 10 uA plus the tester's own error. Half a step
-   of current is 0.75% at the low codes and 1.05% at the high ones, because the current
-   step grows as Rvi falls.
+   verified current is within half a step of 10 uA plus the tester's own error. The
+   current step grows as Rvi falls. The datasheet gives measured steps from 1.64% (codes 8
+   to 9 at ff_hot) to 2.32% (codes 25 to 26 at ss_cold), so half a step of current is
+   0.82% near code 8 and 1.16% near code 25.
 
-For example, at tt the block gives 10.117 uA at code 18, and with s = 1.787% the code is
-18 + round(-1.17 / 1.787) = 17, which measures 9.939 uA.
+For example, at tt the converter block gives s = 1.957%. Any current at code 18 from half a
+step to one and a half steps above 10 uA, about 10.10 to 10.29 uA, gives
+18 + round((1 - I_18 / 10 uA) / 1.957%) = 18 - 1 = 17, the code that the procedure and the
+search both found at tt in the run below.
 
 The step is a ratio of strip counts, so it hardly moves with the process. The converter
-block gives 1.787% at tt, 1.786% at ss_cold and 1.787% at ff_hot.
+block gives 1.957% at tt, 1.956% at ss_cold and 1.957% at ff_hot.
 
 ``model/trim.py`` holds the procedure (``production``) beside the successive-approximation
 search (``search``) that the trim bench uses as its reference. The search takes six or
@@ -47,17 +50,17 @@ The trim bench runs both on the transistors at every corner, with the extracted 
 and the project's ``trim_procedure`` row requires the procedure's code to be within one
 code of the search's. The step comes from the converter block at the bench's own corner.
 
-==========  ===================  ======  =================  ===========
-corner      I at code 18 (uA)    search  procedure          difference
-==========  ===================  ======  =================  ===========
-tt          10.117               17      17 (9.939 uA)      0
-ss_cold     8.807                25      25 (10.065 uA)     0
-ff_hot      11.888               7       7 (9.929 uA)       0
-==========  ===================  ======  =================  ===========
+==========  ============  ======  =========  ===========
+corner      model step s  search  procedure  difference
+==========  ============  ======  =========  ===========
+tt          1.957%        17      17         0
+ss_cold     1.956%        24      24         0
+ff_hot      1.957%        8       8          0
+==========  ============  ======  =========  ===========
 
-The figures are from the trim bench's log (``spec/trim/CORNER/command.log``) of
-``signoff run signoff/mikab.toml``, on the extracted reference, that ``.ci/run`` made in a
-clean clone of commit 527dc8e.
+The codes and steps are those of the trim bench in the ``signoff run signoff/mikab.toml``
+that ``.ci/run`` made in a clean clone of commit 855c646, on the extracted reference, as the
+README gives them. That run's currents at code 18 and at the codes found are not given here.
 
 The procedure leans on the ladder being linear. A wrong strip count in one segment would
 bend it, and the procedure would then land a code or more off. The ``ladder_segment_count``

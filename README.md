@@ -8,10 +8,12 @@ of their settled value 5 us after `en` rises. A `ready` output tells the host wh
 outputs have arrived.
 
 Every restart passes through the full off state. An enable qualifier ignores `en` low pulses
-shorter than its filter (about 20 ns) and turns every longer one into at least 0.33 us of off
-state. An under-voltage lock-out holds the block off while the supply is too low for the
-reference and restarts it through the same timer when the supply comes back. The enable-gated
-start-up then brings the core up from that state, the same way every time.
+shorter than its filter's width and turns every longer one into an off state timed by its
+restart timer. In its block testbench at tt, ss_cold and ff_hot the width is 16 to 20 ns and
+the off state lasts at least 0.33 us; at -20 C and high supply the filter is narrower and the
+off state shorter. An under-voltage lock-out holds the block off while the supply is
+too low for the reference and restarts it through the same timer when the supply comes back.
+The enable-gated start-up then brings the core up from that state.
 
 Every block is hand-written SPICE at the transistor level, simulated in ngspice with the
 kit's models. The reference (`mikab_bgr`: qualifier, lock-out, start-up, core, OTA1 and the
@@ -53,10 +55,13 @@ Raw `en` reaches only the qualifier (`tests/test_enable.py`), and every other bl
 qualified `enq` and `enb`. The lock-out's trip follows a replica of the reference's headroom
 rather than a fixed voltage. Its falling trip lies at 1.40 to 1.47 V, its rising trip at most
 1.51 V, with 37 to 50 mV of hysteresis, and it draws 0.29 to 0.86 uA when on and nothing with
-`en` low (block testbench `benches/uvlo.sp` at tt, ss_cold, ff_hot and four crossings). The
-qualifier's timer holds every off state for at least 0.33 us, about 0.39 us at tt and 0.50 us
-at ss_cold. `ready` is timed by a copy of I0 of about I0/14, so its delay follows the core
-over the corners, and it falls a few ns after `enq`.
+`en` low (block testbench `benches/uvlo.sp` at tt, ss_cold, ff_hot and four crossings). In its
+block testbench (`benches/qualifier.sp`) the qualifier's timer holds the off state for 0.39,
+0.50 and 0.33 us at tt, ss_cold and ff_hot; no other corner of it is recorded. The timer's
+L=18 pfet and the filter's starved pull-down run faster at -20 C and high supply, so there the
+off state is shorter and the filter narrower than at ff_hot. `ready` is timed by a copy of I0
+of about I0/14, so its delay follows the core over the corners, and it falls a few ns after
+`enq`.
 
 ## Ports
 
